@@ -1,0 +1,200 @@
+.. ===========================================================================
+.. design_review.rst    Review findings of the Kowtap plan and their runs
+.. ===========================================================================
+
+=====================================
+Kowtap design review of the plan
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit existed, by reviewers who had the
+specification and the plan only. Each finding below was shown with a worked
+case. A second reading of the plan later added findings 12 to 14. The table
+gives each failing case, its severity, the fix taken into the design and the
+test or run that covers it. A run named "later stage" is not built yet and
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An inverter under a series PMOS source needs about 2.4 V at ss,
+       1.71 V and -40 C, so the source falls into triode and gm collapses.
+     - serious
+     - Push-pull pair with separately biased, AC-coupled gates. The NMOS
+       gate comes from a constant-gm replica and the PMOS gate from a slow
+       loop that holds X at mid-rail.
+     - Operating-point table at tt and ss from the ``oppoint`` bench
+       (``doc/operating_points.rst``), and the ``blk_lnta`` bench.
+   * - 2
+     - DC-coupled to X, the mixer switches have no overdrive at ss and
+       -40 C, and no input pair accepts 0.8 V of common mode.
+     - serious
+     - X is AC-coupled to the mixer node Y by 40 pF. Y and the baseband
+       nodes sit near 0.5 V, set by the TIA common-mode loop, with PMOS
+       inputs in the TIAs and comparators.
+     - Switch overdrive in the operating-point table at ss.
+   * - 3
+     - The gain chain counted gm where a matched stage gives gm - 1/Rin, so
+       the ff corner falls below 24 dB and the carrier spans 62 LSB.
+     - serious
+     - The chain is budgeted with gm - 1/Rin and both current splits, RF is
+       3.9 kohm, the bench match steps Rin up to about 110 ohm, and the DAC
+       full scale is sized from its own split.
+     - ``gain`` row at every corner, and the span in LSB printed by the
+       ``cancel`` and ``system`` benches.
+   * - 4
+     - A sign-only SAR truncates, so each axis keeps up to 1 LSB.
+     - serious
+     - A half-weight unit per polarity and axis, raised by HALF, so the
+       final code is a mid-rise level.
+     - Logic case "0.9 LSB above a level" in ``tests/logic``, and the
+       ``cancel`` rows.
+   * - 5
+     - A model code applied without feedback needs the model's leakage
+       vector within 5.6%, which small-signal gm and a random divider
+       phase cannot give.
+     - serious
+     - The ``cancel`` bench measures the leakage and DAC axis vectors on the
+       same netlist, corner and sample, and the search runs on them. The
+       divider wakes into one state.
+     - ``cancel`` rows. The model agreement test of the leakage vector is a
+       later stage.
+   * - 6
+     - The TSPC divider floats in power-down, draws 10 uA or more at ff and
+       wakes in a random phase.
+     - serious
+     - Reset devices hold every dynamic node and all phases low while
+       EN_CORE is low.
+     - ``powerdown`` bench from mid-rail dynamic nodes, and the wake-up from
+       two start states in the ``blk_lo_gen`` bench.
+   * - 7
+     - The core and the logic act on different versions of EN, so a 20 ns
+       EN drop leaves DONE high with a wrong code.
+     - serious
+     - EN_CORE comes from the synchronised EN, so every power-down is seen
+       and every wake-up restarts the search.
+     - Logic cases for a short EN pulse and for EN falling mid-search.
+   * - 8
+     - The TIA sees the mixer's switched source, so its op-amp noise gain is
+       about 14, and the LO line was under-counted.
+     - serious
+     - TIA at 46 dB open-loop gain at 1 MHz and 1.5 nV/rtHz, about 3 mA
+       each. Power and noise tables recomputed.
+     - ``nf`` and ``power`` rows, and the ``blk_tia`` bench.
+   * - 9
+     - The sign-off run exceeds its CPU budget.
+     - serious
+     - Budget in simulated time, benches from the operating point, segments
+       in one transient, a 20 ps maximum step.
+     - CPU time per bench in the CI log (section 2).
+   * - 10
+     - A frozen-LO noise run gives the TIA the wrong source impedance.
+     - moderate
+     - Two-part estimate with the TIA's source impedance from a transient,
+       and a known-answer test of the combining code.
+     - ``tests/test_noise.py`` and the ``nf`` row.
+   * - 11
+     - A sign-sign step from 63 wraps the magnitude to 0.
+     - moderate
+     - The sign-sign steps saturate at 63.
+     - Logic cases at and beyond full scale on one axis.
+   * - 12
+     - EN falls and CLK stops before two edges, so the synchroniser never
+       passes the low level and the core draws about 20 mA in sleep.
+     - serious
+     - EN low clears the synchroniser, EN_CORE and the search at once.
+       EN high is released through the two flops.
+     - Logic case "EN low with CLK stopped powers the core down".
+   * - 13
+     - With HALF raised before the sign-sign steps, an odd start error
+       makes four whole steps end 0.9 LSB from the best level (32.6 and
+       19.6 LSB with 3 degrees of skew end at 33.5).
+     - serious
+     - The four decisions are taken with HALF low. Three move one LSB, and
+       the fourth raises HALF and moves half an LSB its way.
+     - Logic case "32.6 and 19.6 LSB with 3 degrees of skew".
+   * - 14
+     - The mismatch rows give the search nominal comparators, so a chip
+       with 60 mV of comparator offset passes sign-off at 24.2 dB.
+     - serious
+     - The comparator offsets of each mismatch sample, measured on the
+       core's own comparators, are to be given to the model's search.
+     - Not built yet. The ``cancel`` bench gives the search zero offset;
+       the case stands in ``signoff/pending``.
+
+2. Runs of this stage
+=====================
+
+The review asked for runs that the first cut can already give. Each was run
+at tt on the schematic; the figures below name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Case
+     - Run
+     - Result
+   * - Saturated TIA keeps its sign and recovers (finding 8, and the
+       search's sign decision)
+     - ``signoff sim signoff/kowtap.toml blk_tia --corner tt``
+     - ``sign_ok`` = 1: the outputs keep the input's sign through a
+       0.7 mA overload. ``recov_ns`` = 114.3 ns to within 10 mV of the
+       final output, against 60 ns: not met, listed in
+       ``signoff/pending`` as ``tia_overload_recovery``.
+   * - The divider wakes into one state from two start states (finding 6)
+     - ``signoff sim signoff/kowtap.toml blk_lo_gen --corner tt``
+     - ``first_edge_diff_ps`` = -0.006 ps between the two start states,
+       so both wake into the same phase. The run was stopped by its
+       10-minute time-out after these figures were printed; the time-out is
+       now 30 minutes.
+   * - Power-down from mid-rail dynamic nodes (finding 6)
+     - ``powerdown`` row at every corner of the sign-off run
+     - see the results table of the README
+   * - Short EN pulses, EN falling mid-search, EN low with CLK stopped,
+       full scale on one axis, 0.9 LSB above a level, the skewed case of
+       finding 13 (findings 4, 7, 11, 12 and 13)
+     - ``make logic`` (``tests/logic/kowtap_cal_tb.sv`` in Icarus and in
+       Verilator)
+     - 19 checks, 0 failures in both simulators. The random sweep of
+       targets is printed, not gated: worst error 0.669 LSB, 11 axes over
+       0.6 LSB.
+
+3. Sign-off CPU time
+====================
+
+The architecture (Kowtap receive front end: architecture, section 6) budgets
+the whole sign-off run at 150 CPU-minutes, from a probe of 250 transistors that cost 0.32 CPU-seconds per simulated nanosecond. The
+first-cut core has about 3000 circuit equations and costs CPU_PER_NS
+CPU-seconds per simulated nanosecond at tt (CPU_RUN), so the run cannot close
+that budget. The table below gives the CPU time of each bench in the sign-off
+run (CPU_TABLE_RUN); ``make test`` prints the same table in the CI log.
+
+CPU_TABLE
+
+The overrun comes from the core, not from the benches. Every bench that the
+locked rows need is run. The benches were made cheaper where the figure does
+not depend on it:
+
+* every deck solves with KLU, which gave the same result as the default
+  solver on a 40 ns core transient and was about 30% faster;
+* LO2X is a tanh-shaped sine with edges of about 40 ps rather than a pulse,
+  which removed the breakpoints at every edge and a third of the timepoints
+  of that transient; the 20 ps maximum step stays, because 30 ps and 40 ps
+  moved the mean output of that transient by 3% and 8%;
+* the ``cancel`` bench averages each segment over 32 LO cycles rather than
+  the 64 of the architecture's section 5, with the same settling time. Both are whole numbers of LO cycles, so
+  every LO harmonic falls out of the mean either way, and each of its eight
+  runs is 280 ns shorter;
+* ``signoff run`` is given eleven slots (``make test``), so the three
+  ``system`` runs, the longest of the run, start with the eight ``cancel``
+  runs instead of after them.
