@@ -6,7 +6,9 @@
 """Usage: cpu_report.py [FOLDER]; FOLDER defaults to build/signoff/kowtap.
 
 Sums the analysis time that ngspice reports in each run's log, per bench,
-and prints the runs, the CPU-minutes and the simulated time."""
+and prints the runs and the CPU-minutes. A run whose log holds no CPU time
+(a deck without rusage, or a run that was stopped) is counted apart and never
+as zero."""
 
 import re
 import sys
@@ -17,11 +19,12 @@ COMMAND = re.compile(r"^cpu_s = (\S+)", re.M)
 
 
 def seconds_of(text):
-    """CPU-seconds in one log: ngspice's analysis times, or a command bench's own total."""
+    """CPU-seconds in one log: ngspice's analysis times, a command bench's own total, or None."""
     found = [float(value) for value in COMMAND.findall(text)]
     if found:
         return found[-1]
-    return sum(float(value) for value in ANALYSIS.findall(text))
+    times = [float(value) for value in ANALYSIS.findall(text)]
+    return sum(times) if times else None
 
 
 def report(folder):
@@ -33,12 +36,17 @@ def report(folder):
         if log.name not in ("run.log", "command.log"):
             continue
         bench = log.parent.parent.name
-        runs, seconds = totals.get(bench, (0, 0.0))
-        totals[bench] = (runs + 1, seconds + seconds_of(log.read_text(errors="replace")))
-    lines = [f"{'bench':<12} {'runs':>5} {'CPU-min':>9}"]
-    for bench, (runs, seconds) in sorted(totals.items(), key=lambda pair: -pair[1][1]):
-        lines.append(f"{bench:<12} {runs:>5} {seconds / 60:>9.1f}")
-    lines.append(f"{'total':<12} {sum(runs for runs, _ in totals.values()):>5} {sum(s for _, s in totals.values()) / 60:>9.1f}")
+        runs, untimed, seconds = totals.get(bench, (0, 0, 0.0))
+        found = seconds_of(log.read_text(errors="replace"))
+        totals[bench] = (runs + 1, untimed + (found is None), seconds + (found or 0.0))
+    lines = [f"{'bench':<12} {'runs':>5} {'untimed':>8} {'CPU-min':>9}"]
+    for bench, (runs, untimed, seconds) in sorted(totals.items(), key=lambda pair: -pair[1][2]):
+        minutes = "-" if untimed == runs else f"{seconds / 60:.1f}"
+        lines.append(f"{bench:<12} {runs:>5} {untimed:>8} {minutes:>9}")
+    runs, untimed, seconds = (sum(values) for values in zip(*totals.values()))
+    lines.append(f"{'total':<12} {runs:>5} {untimed:>8} {seconds / 60:>9.1f}")
+    if untimed:
+        lines.append(f"note: {untimed} runs print no CPU time, so the total leaves them out")
     return "\n".join(lines)
 
 

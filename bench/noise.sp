@@ -113,6 +113,7 @@ ac lin 3 0.99e6 1.01e6
 let zt_ohm = abs(v(outp)[1] - v(outn)[1])
 echo "zt_ohm = $&zt_ohm"
 echo "note: NF is a .noise estimate: ngspice has no periodic noise analysis, and the mixer switches' noise and harmonic folding are left out"
+rusage all
 .endc
 
 .end

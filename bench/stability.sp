@@ -223,5 +223,6 @@ let cmfb_pm_deg = 180 - abs(cmfb_phase)
 let cmfb_fc_mhz = cmfb_fc_hz/1e6
 print cmfb_pm_deg cmfb_fc_mhz
 meas ac cmfb_loop_dc_db find cm_db at=1e4
+rusage all
 .endc
 .end

@@ -166,6 +166,7 @@ if start_x_ns < 0
   let start_x_ns = 0
 end
 print start_x_ns
+rusage all
 .endc
 
 .end

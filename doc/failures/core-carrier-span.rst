@@ -30,4 +30,8 @@ lowered from 20 to 16 uA to pay for the DAC's power.
 4. Evidence
 -----------
 
-See the span printed by the cancel and system benches at each corner.
+The ``cancel`` bench of the sign-off run (schematic) prints the carrier's
+span at -20 dBm: 48.9 and 45.6 LSB at tt (30 and 240 degrees), 47.8 and
+47.3 LSB at ff, but 69.8 and 73.3 LSB at ss, where the DAC's step shrinks at
+large codes. The span is inside the range at tt and ff and beyond it at ss,
+which stays open (see the note on cancellation at ss, ff and in mismatch).

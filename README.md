@@ -34,7 +34,48 @@ The antenna port, the bench match and the clock source belong to the testbench.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table gives every row of the locked specification limits
+(`signoff/kowtap.limits.toml`) as the sign-off run of `make test`
+(`signoff run signoff/kowtap.toml`, commit @@COMMIT@@) measured it on the
+schematic. Each figure is the worst over the row's runs at that corner.
+Rows marked open stand in `signoff/pending` with their reasons; a stretch
+row is printed and gates nothing.
+
+| Row | Figure | Limit | tt | ss | ff | Verdict |
+|---|---|---|---|---|---|---|
+| main_typ | closed-loop cancellation at 30 deg (dB) | >= 25, tt | @@MAIN_TT@@ | | | @@MAIN_TYP_V@@ |
+| main | closed-loop cancellation at 30 deg (dB) | >= 25 | @@MAIN_TT@@ | @@MAIN_SS@@ | @@MAIN_FF@@ | @@MAIN_V@@ |
+| main_time | DONE after EN (ns) | <= 2000 | @@DONE_TT@@ | @@DONE_SS@@ | @@DONE_FF@@ | @@DONE_V@@ |
+| cancel_p30 | cancellation at the model's code, 30 deg (dB) | >= 25 | 38.5 | 11.6 | 31.7 | open |
+| cancel_p240 | cancellation at the model's code, 240 deg (dB) | >= 25 | 28.2 | 31.7 | 24.9 | open |
+| search_time | model's search finished (ns) | <= 2000 | 1593.7 | 1593.7 | 1593.7 | met |
+| cancel_mismatch_p30 | as cancel_p30, 5 mismatch samples at tt (dB) | >= 25 | 4.2 worst | | | open |
+| cancel_mismatch_p240 | as cancel_p240, 5 mismatch samples at tt (dB) | >= 25 | -0.8 worst | | | open |
+| cancel_stretch_p30 | as cancel_p30 (dB) | >= 35, tt | 38.5 | | | met (stretch) |
+| cancel_stretch_p240 | as cancel_p240 (dB) | >= 35, tt | 28.2 | | | missed (stretch) |
+| gain | conversion gain, antenna EMF to I output (dB) | >= 24 | @@GAIN_TT@@ | @@GAIN_SS@@ | @@GAIN_FF@@ | met |
+| nf | DSB NF at 1 MHz, .noise estimate (dB) | <= 9 | 5.93 | 6.27 | 6.16 | met |
+| s11 | worst over 860 to 960 MHz (dB) | <= -8 | -16.9 | -14.0 | -19.4 | met |
+| wakeup | EN to settled bias and outputs (ns) | <= 500 | @@WAKE_TT@@ | @@WAKE_SS@@ | @@WAKE_FF@@ | met |
+| power | active power at 915 MHz (mW) | <= 45, tt | 44.09 | | | met |
+| pd_current | supply current with EN low (uA) | <= 2 | 0.84 | 9.77 | 6.79 | open |
+| iip3 | in-band IIP3, BSIM4 caveat (dBm) | >= -10, tt | -32.8 | | | missed (stretch) |
+| lnta_pm | LNTA loop phase margin at -40 / 85 C (deg) | >= 45 | 66.7 / 62.3 | 57.6 / 52.4 | 78.3 / 74.0 | met |
+| tia_pm | TIA differential loop phase margin at -40 / 85 C (deg) | >= 45 | 120.9 / 112.9 | 124.2 / 119.1 | 114.9 / 104.6 | met |
+| cmfb_pm | TIA common-mode loop phase margin at -40 / 85 C (deg) | >= 45 | 84.0 / 74.6 | 86.8 / 79.8 | 78.7 / 66.9 | met |
+| bias_startup | end of supply ramp to bias within 2% (ns) | <= 500 | 0 | 0 | 0 | met |
+| model_gain | model against transistors (dB) | <= 1 | not built | | | open |
+| logic_bench, logic_reset | model bench failures, unknowns after reset | 0 | not built | | | open |
+| flow_violations, flow_setup, flow_hold | stock flow of the logic | 0 | not built | | | open |
+
+The corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C, high resistors and
+capacitors) and ff (1.89 V, 85 C, low resistors and capacitors). The noise
+figure is an estimate from two .noise runs, because ngspice has no periodic
+noise analysis. The IIP3 figure carries the caveat that BSIM4 gives a false
+IM3 slope near zero drain-source voltage in the mixer switches.
+
+The whole sign-off run costs @@CPU_TOTAL@@ CPU-minutes against the
+architecture's budget of 150 (Kowtap design review of the plan, section 3).
 
 ## 3. Tools
 
