@@ -154,7 +154,31 @@ let span_lsb = leak_v / unit_v
 let leak_deg = 180 / pi * cph(leak_re + j(leak_im))
 let cancellation_db = 20 * log10(leak_v / res_v)
 print found_i found_q span_lsb leak_deg leak_v res_v
-print cancellation_db
+
+* The extraction holds only if the two probes moved the outputs along two
+* distinct axes by no more than a plausible step; otherwise no figure
+let axis_i_mag = sqrt(axis_i_re ^ 2 + axis_i_im ^ 2)
+let axis_q_mag = sqrt(axis_q_re ^ 2 + axis_q_im ^ 2)
+let axis_cross = abs(axis_i_re * axis_q_im - axis_i_im * axis_q_re)
+let extraction_ok = 0
+if axis_i_mag gt 1e-3
+  if axis_q_mag gt 1e-3
+    let axis_sine = axis_cross / (axis_i_mag * axis_q_mag)
+    print axis_i_mag axis_q_mag axis_sine
+    if axis_sine gt 0.7
+      if axis_i_mag lt 0.12
+        if axis_q_mag lt 0.12
+          let extraction_ok = 1
+        end
+      end
+    end
+  end
+end
+if extraction_ok gt 0.5
+  print cancellation_db
+else
+  echo "note: the probe codes did not move the outputs as two DAC axes would, so no cancellation figure is printed"
+end
 .endc
 
 .end

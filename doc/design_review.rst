@@ -174,12 +174,59 @@ at tt on the schematic; the figures below name their run.
 
 The architecture (Kowtap receive front end: architecture, section 6) budgets
 the whole sign-off run at 150 CPU-minutes, from a probe of 250 transistors that cost 0.32 CPU-seconds per simulated nanosecond. The
-first-cut core has about 3000 circuit equations and costs CPU_PER_NS
-CPU-seconds per simulated nanosecond at tt (CPU_RUN), so the run cannot close
-that budget. The table below gives the CPU time of each bench in the sign-off
-run (CPU_TABLE_RUN); ``make test`` prints the same table in the CI log.
+first-cut core has about 3000 circuit equations and costs 0.8 CPU-seconds
+per simulated nanosecond at tt when it runs alone (``iip3``, 1250 ns in
+995 s) and 1.4 to 1.5 when eleven runs share the eight cores (``cancel`` at
+tt, 1440 ns in 1967 s; ``system`` at tt, 1980 ns in 2971 s), so the run
+cannot close that budget. The table below gives the CPU time of each bench in
+the sign-off run of ``make test`` on a clean clone of commit 79f9ac3, which
+took 66 minutes of wall time on eight cores; ``make test`` prints the same
+table in the CI log.
 
-CPU_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 20
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+   * - ``cancel``
+     - 8
+     - 268.3
+   * - ``system``
+     - 3
+     - 147.7
+   * - ``gain``
+     - 3
+     - 49.7
+   * - ``wakeup``
+     - 3
+     - 40.1
+   * - ``powerdown``
+     - 3
+     - 25.5
+   * - ``iip3``
+     - 1
+     - 16.6
+   * - ``s11``
+     - 3
+     - 16.3
+   * - ``power``
+     - 1
+     - 4.5
+   * - ``noise``, ``stability``, ``startup``
+     - 12
+     - not printed in that run
+   * - total
+     - 37
+     - 568.6
+
+The whole run costs about 570 CPU-minutes, 3.8 times the budget. Two
+figures are low: ``s11`` runs three transients after one another and
+ngspice's ``rusage`` reports the last only, so its true cost is about three
+times the figure, and the decks of ``noise``, ``stability`` and ``startup``
+printed no CPU time in that run (they do now; all three are AC or bias-only
+runs of a minute or less).
 
 The overrun comes from the core, not from the benches. Every bench that the
 locked rows need is run. The benches were made cheaper where the figure does
@@ -197,4 +244,10 @@ not depend on it:
   runs is 280 ns shorter;
 * ``signoff run`` is given eleven slots (``make test``), so the three
   ``system`` runs, the longest of the run, start with the eight ``cancel``
-  runs instead of after them.
+  runs instead of after them;
+* the ``gain`` bench fits a DC term and the 1 MHz beat over half its period
+  (500 ns) instead of transforming a whole period, which gave the same gain
+  within 0.02 dB at every corner and is 500 ns shorter;
+* the ``system`` bench overrides the trtol of 1 that XSPICE forces on any
+  deck with ``A`` devices, which had tripled its timepoints (see the failure
+  note on the system bench's timestep).

@@ -38,4 +38,6 @@ The bias block pays about 0.2 mA more in all.
 ``signoff sim signoff/kowtap.toml wakeup --corner tt`` after the fix:
 ``wake_ns`` = 204.9 ns, set by the TIA bias lines (203.5 and 204.9 ns);
 the LNTA bias settles in 84 ns, the DAC's in 150 ns, the TIA outputs in
-123 ns. The other corners are in the results table of the README.
+123 ns. In the sign-off run of ``make test``, with the bench since shortened
+from 920 to 720 ns, ``wake_ns`` is 221.3 ns at tt, 234.5 ns at ss and
+200.4 ns at ff.

@@ -13,7 +13,8 @@ successive-approximation search on two StrongARM comparators, within 2 us of
 every wake-up.
 
 This is the first stage of the IP: the whole core as first-cut transistors with
-its search logic, calibrating itself at the typical corner. Every figure below
+its search logic. The closed loop does not calibrate yet (section 2), and the
+cancellation is measured at the search model's code instead. Every figure below
 comes from the schematic (hand-written SPICE with estimated wire loads, no
 layout), simulated in ngspice 45 with the SKY130 models.
 
@@ -36,16 +37,23 @@ The antenna port, the bench match and the clock source belong to the testbench.
 
 The table gives every row of the locked specification limits
 (`signoff/kowtap.limits.toml`) as the sign-off run of `make test`
-(`signoff run signoff/kowtap.toml`, commit @@COMMIT@@) measured it on the
+(`signoff run signoff/kowtap.toml`, commit 79f9ac3) measured it on the
 schematic. Each figure is the worst over the row's runs at that corner.
 Rows marked open stand in `signoff/pending` with their reasons; a stretch
 row is printed and gates nothing.
 
+The first cut does not yet calibrate itself. In the `system` bench the
+closed-loop search runs to full scale on the I axis at every corner, where
+the search model on the `cancel` bench's vectors finds -16.5 LSB at tt, and
+the bench prints no cancellation figure because its probe codes do not move
+the outputs as two DAC axes would. Until that is found, the `cancel` rows
+are the measure of the core's cancellation.
+
 | Row | Figure | Limit | tt | ss | ff | Verdict |
 |---|---|---|---|---|---|---|
-| main_typ | closed-loop cancellation at 30 deg (dB) | >= 25, tt | @@MAIN_TT@@ | | | @@MAIN_TYP_V@@ |
-| main | closed-loop cancellation at 30 deg (dB) | >= 25 | @@MAIN_TT@@ | @@MAIN_SS@@ | @@MAIN_FF@@ | @@MAIN_V@@ |
-| main_time | DONE after EN (ns) | <= 2000 | @@DONE_TT@@ | @@DONE_SS@@ | @@DONE_FF@@ | @@DONE_V@@ |
+| main_typ | closed-loop cancellation at 30 deg (dB) | >= 25, tt | no figure | | | open |
+| main | closed-loop cancellation at 30 deg (dB) | >= 25 | no figure | no figure | no figure | open |
+| main_time | DONE after EN (ns) | <= 2000 | 1579.2 | 1579.2 | 1579.2 | met |
 | cancel_p30 | cancellation at the model's code, 30 deg (dB) | >= 25 | 38.5 | 11.6 | 31.7 | open |
 | cancel_p240 | cancellation at the model's code, 240 deg (dB) | >= 25 | 28.2 | 31.7 | 24.9 | open |
 | search_time | model's search finished (ns) | <= 2000 | 1593.7 | 1593.7 | 1593.7 | met |
@@ -53,10 +61,10 @@ row is printed and gates nothing.
 | cancel_mismatch_p240 | as cancel_p240, 5 mismatch samples at tt (dB) | >= 25 | -0.8 worst | | | open |
 | cancel_stretch_p30 | as cancel_p30 (dB) | >= 35, tt | 38.5 | | | met (stretch) |
 | cancel_stretch_p240 | as cancel_p240 (dB) | >= 35, tt | 28.2 | | | missed (stretch) |
-| gain | conversion gain, antenna EMF to I output (dB) | >= 24 | @@GAIN_TT@@ | @@GAIN_SS@@ | @@GAIN_FF@@ | met |
+| gain | conversion gain, antenna EMF to I output (dB) | >= 24 | 32.18 | 32.26 | 30.72 | met |
 | nf | DSB NF at 1 MHz, .noise estimate (dB) | <= 9 | 5.93 | 6.27 | 6.16 | met |
 | s11 | worst over 860 to 960 MHz (dB) | <= -8 | -16.9 | -14.0 | -19.4 | met |
-| wakeup | EN to settled bias and outputs (ns) | <= 500 | @@WAKE_TT@@ | @@WAKE_SS@@ | @@WAKE_FF@@ | met |
+| wakeup | EN to settled bias and outputs (ns) | <= 500 | 221.3 | 234.5 | 200.4 | met |
 | power | active power at 915 MHz (mW) | <= 45, tt | 44.09 | | | met |
 | pd_current | supply current with EN low (uA) | <= 2 | 0.84 | 9.77 | 6.79 | open |
 | iip3 | in-band IIP3, BSIM4 caveat (dBm) | >= -10, tt | -32.8 | | | missed (stretch) |
@@ -74,8 +82,9 @@ figure is an estimate from two .noise runs, because ngspice has no periodic
 noise analysis. The IIP3 figure carries the caveat that BSIM4 gives a false
 IM3 slope near zero drain-source voltage in the mixer switches.
 
-The whole sign-off run costs @@CPU_TOTAL@@ CPU-minutes against the
-architecture's budget of 150 (Kowtap design review of the plan, section 3).
+The whole sign-off run costs about 570 CPU-minutes against the
+architecture's budget of 150, and took 66 minutes on eight cores (Kowtap
+design review of the plan, section 3).
 
 ## 3. Tools
 
