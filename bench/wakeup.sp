@@ -76,18 +76,31 @@ foreach name bias_lnta bias_dac bias_tiai bias_tiaq bias_vcm
     let wake_s = last
   end
 end
+* A TIA output that settles far from VCM has not woken into its operating
+* point, so its settling time is no wake-up time
+meas tran vcm_final avg bias_vcm from=$&from to=$&to
+let outputs_ok = 1
 foreach name out_ip out_in out_qp out_qn
   meas tran final avg $name from=$&from to=$&to
   let outside = abs($name - final) gt 0.01
   let last = vecmax(time * outside)
   let settle_ns = (last - ten) * 1e9
+  let offset_mv = (final - vcm_final) * 1e3
   echo "settle_$name = $&settle_ns"
+  echo "from_vcm_$name = $&offset_mv"
+  if abs(final - vcm_final) gt 0.15
+    let outputs_ok = 0
+  end
   if last > wake_s
     let wake_s = last
   end
 end
 let wake_ns = (wake_s - ten) * 1e9
-print wake_ns
+if outputs_ok gt 0.5
+  print wake_ns
+else
+  echo "note: a TIA output settles more than 150 mV from VCM, so the core has not woken into its operating point and no wake-up time is printed"
+end
 .endc
 
 .end

@@ -40,4 +40,6 @@ The bias block pays about 0.2 mA more in all.
 the LNTA bias settles in 84 ns, the DAC's in 150 ns, the TIA outputs in
 123 ns. In the sign-off run of ``make test``, with the bench since shortened
 from 920 to 720 ns, ``wake_ns`` is 221.3 ns at tt, 234.5 ns at ss and
-200.4 ns at ff.
+200.4 ns at ff. Those times were later found to hold for the wrong state:
+the TIA outputs settle near ground (see the note on the TIAs waking
+latched), so the bench now prints no wake-up time and the row is open.

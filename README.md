@@ -42,12 +42,14 @@ schematic. Each figure is the worst over the row's runs at that corner.
 Rows marked open stand in `signoff/pending` with their reasons; a stretch
 row is printed and gates nothing.
 
-The first cut does not yet calibrate itself. In the `system` bench the
-closed-loop search runs to full scale on the I axis at every corner, where
-the search model on the `cancel` bench's vectors finds -16.5 LSB at tt, and
-the bench prints no cancellation figure because its probe codes do not move
-the outputs as two DAC axes would. Until that is found, the `cancel` rows
-are the measure of the core's cancellation.
+The first cut does not yet calibrate itself. After EN rises, the TIAs wake
+into a latched state with their outputs near ground at every corner, so the
+`wakeup` bench prints no wake-up time, and in the `system` bench the
+comparators see no carrier, the search runs to full scale and no
+cancellation figure is printed. The benches that start from the operating
+point with EN high (`cancel`, `gain`, `noise`, `s11`, `power`) see working
+TIAs, and until the wake-up is mended the `cancel` rows are the measure of
+the core's cancellation.
 
 | Row | Figure | Limit | tt | ss | ff | Verdict |
 |---|---|---|---|---|---|---|
@@ -64,7 +66,7 @@ are the measure of the core's cancellation.
 | gain | conversion gain, antenna EMF to I output (dB) | >= 24 | 32.18 | 32.26 | 30.72 | met |
 | nf | DSB NF at 1 MHz, .noise estimate (dB) | <= 9 | 5.93 | 6.27 | 6.16 | met |
 | s11 | worst over 860 to 960 MHz (dB) | <= -8 | -16.9 | -14.0 | -19.4 | met |
-| wakeup | EN to settled bias and outputs (ns) | <= 500 | 221.3 | 234.5 | 200.4 | met |
+| wakeup | EN to settled bias and outputs (ns) | <= 500 | no figure | no figure | no figure | open |
 | power | active power at 915 MHz (mW) | <= 45, tt | 44.09 | | | met |
 | pd_current | supply current with EN low (uA) | <= 2 | 0.84 | 9.77 | 6.79 | open |
 | iip3 | in-band IIP3, BSIM4 caveat (dBm) | >= -10, tt | -32.8 | | | missed (stretch) |
