@@ -38,7 +38,9 @@ The antenna port, the bench match and the clock source belong to the testbench.
 The table gives every row of the locked specification limits
 (`signoff/kowtap.limits.toml`) as the sign-off run of `make test`
 (`signoff run signoff/kowtap.toml`, commit 79f9ac3) measured it on the
-schematic. Each figure is the worst over the row's runs at that corner.
+schematic. Each figure is the worst over the row's runs at that corner. The
+`wakeup`, `main_typ` and `main` rows read "no figure" under the output checks
+added to those benches since, applied to the same transients.
 Rows marked open stand in `signoff/pending` with their reasons; a stretch
 row is printed and gates nothing.
 
