@@ -10,9 +10,8 @@ RTL_OUT := $(BUILD)/rtl
 BENCHES := system cancel gain noise s11 wakeup power powerdown stability startup iip3 oppoint
 CORNERS := tt ss ff
 
-# The three system runs wait behind the eight cancel runs unless there are
-# eleven slots, and together they are longer than the rest of the run
-JOBS    ?= 11
+# one run a core, since more only stretch each run
+JOBS    ?= $(shell nproc)
 
 BENCH   ?= system
 CORNER  ?= tt
@@ -26,7 +25,7 @@ CODE_Q  ?=
 # Tools
 # ----------------------------------------------------------------------------
 
-TOOLS := ngspice iverilog vvp verilator signoff python3
+TOOLS := ngspice iverilog vvp verilator signoff python3 /usr/bin/time
 
 check-tools:
 	@for tool in $(TOOLS); do \
@@ -120,16 +119,20 @@ datasheet:
 # Everything CI runs
 # ----------------------------------------------------------------------------
 
+# GNU time counts every process of the run that the sign-off command waits
+# for, from the kernel's accounting
 test: check-tools rtl unit logic
 	@set -o pipefail; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run -j $(JOBS) $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
+	    /usr/bin/time -f 'run_cpu_s = %U %S' -o $(BUILD)/cpu-$$name.txt \
+	        signoff run -j $(JOBS) $$config | tee $(BUILD)/signoff-$$name.log; \
 	    status=$$?; \
-	    tail -1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	    tail -1 $(BUILD)/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	    [ $$status -eq 0 ] || exit $$status; \
-	    echo "CPU time of each bench (plan budget: 150 CPU-minutes for the whole run):"; \
-	    python3 bench/cpu_report.py $(BUILD)/signoff/$$(basename $$config .toml) || exit 1; \
+	    echo "CPU time of each bench, from the kernel's accounting:"; \
+	    python3 bench/cpu_report.py $(BUILD)/signoff/$$name $(BUILD)/cpu-$$name.txt || exit 1; \
 	done
 	@echo "signoff/pending, the rows and parts not met yet:"; grep -v '^\s*\(#\|$$\)' signoff/pending
 

@@ -7,7 +7,10 @@
 
 Three transients of the core at the corner and sample of the run:
   1. no leakage, then a -30 dBm carrier at each phase, code zero and two probe
-     codes: the offset, the DAC axis vectors and a pilot code for each phase;
+     codes: the TIA outputs' offset, the DAC axis vectors, a pilot code for
+     each phase, and last the thresholds of the core's own two comparators
+     (the outputs forced along a slow ramp while the comparators are
+     strobed);
   2. -20 dBm at each phase at its pilot code, and probe codes around the
      first pilot: the leakage vectors and the local DAC axis vectors;
   3. -20 dBm at each phase at the code that the search RTL found on those
@@ -16,6 +19,7 @@ Three transients of the core at the corner and sample of the run:
 
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -32,7 +36,7 @@ LEAK_DBM = -20.0
 PROBE_LSB = 4
 
 
-def run_search(folder, leakage, axis_i, axis_q):
+def run_search(folder, leakage, offset, thresholds, axis_i, axis_q):
     model = ROOT / "build/rtl/search_model.vvp"
     if not model.exists():
         raise measure.MeasureError(f"{model} is not built; run make rtl")
@@ -40,7 +44,8 @@ def run_search(folder, leakage, axis_i, axis_q):
         "leak_re": leakage.real, "leak_im": leakage.imag,
         "axis_i_re": axis_i.real, "axis_i_im": axis_i.imag,
         "axis_q_re": axis_q.real, "axis_q_im": axis_q.imag,
-        "offset_i": 0.0, "offset_q": 0.0,
+        "offset_re": offset.real, "offset_im": offset.imag,
+        "threshold_i": thresholds.real, "threshold_q": thresholds.imag,
     }
     command = ["vvp", "-n", str(model)] + [f"+{name}={value:.9e}" for name, value in arguments.items()]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
@@ -53,16 +58,19 @@ def run_search(folder, leakage, axis_i, axis_q):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    bench = segments.Bench(folder, "cancel")
+    bench = segments.Bench(folder, "cancel", float(os.environ["SIGNOFF_VDD"]))
 
     # pilot run
     first = [
         segments.Segment("offset", None, None, 0, 0),
         segments.Segment("axis_i", None, None, PROBE_LSB, 0),
         segments.Segment("axis_q", None, None, 0, PROBE_LSB),
-    ] + [segments.Segment(f"weak{phase}", PILOT_DBM, phase, 0, 0) for phase in PHASES]
+    ] + [segments.Segment(f"weak{phase}", PILOT_DBM, phase, 0, 0) for phase in PHASES] + [
+        segments.Segment("comparator", None, None, 0, 0, ramp=True),
+    ]
     weak = bench.run("pilot", first)
     offset = weak["offset"]
+    thresholds = weak["comparator"]
     axis_i = (weak["axis_i"] - offset) / PROBE_LSB
     axis_q = (weak["axis_q"] - offset) / PROBE_LSB
     scale = 10 ** ((LEAK_DBM - PILOT_DBM) / 20)
@@ -85,8 +93,8 @@ def main():
     # search and residual
     found, leakages, search_times = {}, {}, []
     for phase in PHASES:
-        leakages[phase] = measure.leakage_vector(strong[f"pilot{phase}"], *pilots[phase], axis_i, axis_q)
-        level_i, level_q, search_ns = run_search(folder, leakages[phase], axis_i, axis_q)
+        leakages[phase] = measure.leakage_vector(strong[f"pilot{phase}"] - offset, *pilots[phase], axis_i, axis_q)
+        level_i, level_q, search_ns = run_search(folder, leakages[phase], offset, thresholds, axis_i, axis_q)
         found[phase] = (level_i, level_q)
         search_times.append(search_ns)
     third = [segments.Segment(f"found{phase}", LEAK_DBM, phase, *found[phase]) for phase in PHASES]
@@ -103,11 +111,16 @@ def main():
         print(f"residual_p{phase}_mv = {1e3 * abs(residual):.4f}")
         print(f"span_p{phase}_lsb = {measure.span_lsb(leakage, axis_i, axis_q):.3f}")
         print(f"cancellation_p{phase}_db = {measure.cancellation_db(leakage, residual):.4f}")
+    print(f"offset_i_mv = {1e3 * offset.real:.4f}")
+    print(f"offset_q_mv = {1e3 * offset.imag:.4f}")
+    print(f"threshold_i_mv = {1e3 * thresholds.real:.4f}")
+    print(f"threshold_q_mv = {1e3 * thresholds.imag:.4f}")
     print(f"lsb_i_mv = {1e3 * abs(axis_i):.4f}")
     print(f"lsb_q_mv = {1e3 * abs(axis_q):.4f}")
     print(f"axis_skew_deg = {math.degrees(math.atan2((axis_q / axis_i).imag, (axis_q / axis_i).real)):.3f}")
     print(f"search_ns = {max(search_times):.3f}")
-    print(f"cpu_s = {bench.cpu_seconds:.1f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -43,9 +43,11 @@ Ccmpq cmp_q 0 10f
 .option trtol=20 klu
 
 .control
+set num_threads=1
 save v(ioutp) v(ioutn)
 tran 20p 750n 0 20p
 rusage all
+shell sh $ROOT/bench/cpu_seconds.sh
 let vi = v(ioutp) - v(ioutn)
 
 * least-squares fit of a + b cos + c sin

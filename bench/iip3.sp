@@ -51,9 +51,11 @@ Ccmpq cmp_q 0 10f
 .option trtol=20 klu
 
 .control
+set num_threads=1
 save v(ioutp) v(ioutn)
 tran 20p 1.25u 0 20p
 rusage all
+shell sh $ROOT/bench/cpu_seconds.sh
 let vi = v(ioutp) - v(ioutn)
 let c1 = vi * cos(2 * pi * 1e6 * time)
 let s1 = vi * sin(2 * pi * 1e6 * time)

@@ -131,6 +131,27 @@ def cancelling_levels(target, axis_i, axis_q, whole=True):
     return level_i, level_q
 
 
+def comparator_threshold(samples, band=2e-3):
+    """Input at which a comparator's decision turns from 0 to 1.
+
+    samples are (input, decision) pairs from a sweep. Every input below the
+    threshold must give 0 and every input above it 1, except within band of
+    it, where a slow decision may go either way. The threshold is the middle
+    of the gap between the highest 0 and the lowest 1.
+    """
+    lows = [value for value, decision in samples if not decision]
+    highs = [value for value, decision in samples if decision]
+    if not lows or not highs:
+        raise MeasureError("the sweep never turned the comparator over")
+    for value in lows + highs:
+        if not math.isfinite(value):
+            raise MeasureError("a sweep input is not finite")
+    top_low, bottom_high = max(lows), min(highs)
+    if top_low - bottom_high > band:
+        raise MeasureError(f"the comparator decided 0 at {top_low:.4g} V above a 1 at {bottom_high:.4g} V")
+    return (top_low + bottom_high) / 2
+
+
 def span_lsb(leakage, axis_i, axis_q):
     """The carrier's size in LSB of the mean axis."""
     unit = (abs(axis_i) + abs(axis_q)) / 2

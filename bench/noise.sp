@@ -90,6 +90,7 @@ Cw_inn inn 0 25f
 * the DAC, and the EMF-to-mixer-current gain; at 1 MHz, the TIA's output
 * noise and transimpedance. bench/noise.py combines them.
 .control
+set num_threads=1
 noise v(ma) Vemfa lin 3 914e6 916e6
 setplot noise1
 let nin_dac_914 = inoise_spectrum[0]
@@ -114,6 +115,7 @@ let zt_ohm = abs(v(outp)[1] - v(outn)[1])
 echo "zt_ohm = $&zt_ohm"
 echo "note: NF is a .noise estimate: ngspice has no periodic noise analysis, and the mixer switches' noise and harmonic folding are left out"
 rusage all
+shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 
 .end

@@ -42,6 +42,7 @@ Ccmpq cmp_q 0 10f
 .option trtol=20 klu
 
 .control
+set num_threads=1
 save v(rfin) v(xcore.x) v(xcore.xmix.y) v(xcore.bbip) v(xcore.bbin) v(xcore.bbqp) v(xcore.bbqn)
 + v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xcore.xlnta.gn) v(xcore.xlnta.gp)
 + v(xcore.lo0) v(xcore.lo90) v(xcore.lo180) v(xcore.lo270)
@@ -51,6 +52,7 @@ save v(rfin) v(xcore.x) v(xcore.xmix.y) v(xcore.bbip) v(xcore.bbin) v(xcore.bbqp
 + @m.xcore.xmix.xm_i_neg.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xcore.xmix.xm_q_neg.msky130_fd_pr__nfet_01v8_lvt[vth]
 tran 20p 270n 0 20p
 rusage all
+shell sh $ROOT/bench/cpu_seconds.sh
 let from = 200n
 let to = from + 64 / fc
 meas tran rfin_v avg v(rfin) from=$&from to=$&to

@@ -43,9 +43,11 @@ Ccmpq cmp_q 0 10f
 .option trtol=20 klu
 
 .control
+set num_threads=1
 save i(vdd) v(ioutp) v(ioutn)
 tran 20p 275n 0 20p
 rusage all
+shell sh $ROOT/bench/cpu_seconds.sh
 let window = 64 / fc
 let from = 200n
 let to = from + window

@@ -43,6 +43,7 @@ Ccmpq cmp_q 0 10f
 .option trtol=20 klu
 
 .control
+set num_threads=1
 save v(emf) v(xant.port)
 foreach band 860e6 915e6 960e6
   alterparam flo = $band
@@ -69,6 +70,7 @@ foreach band 860e6 915e6 960e6
   echo "z_im_$band = $&z_im"
 end
 rusage all
+shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 
 .end

@@ -8,7 +8,9 @@ segment by segment, with the mean baseband vector of each segment.
 The core starts from its operating point with EN_CORE high and the divider
 held in its reset state, and LO2X starts at t = 0. Each segment lets the
 baseband settle and then averages the differential I and Q outputs over 32
-LO cycles at its end.
+LO cycles at its end. A ramp segment instead forces the differential TIA
+outputs through 10 ohm along a slow ramp through zero while the comparators
+are strobed, and gives each comparator's threshold at its input.
 """
 
 import dataclasses
@@ -29,6 +31,14 @@ MARGIN_NS = 10.0
 WINDOW_NS = 32 / FC * 1e9
 DRIVE_OHM = 500
 EDGE_PS = 100
+# ramp segment: the differential outputs forced from -20 to +20 mV through
+# 10 ohm, which the TIA's output stage can move by a few mV at most; the
+# comparators are strobed every 4 ns and the actual inputs are read
+RAMP_NS = 110.0
+RAMP_VOLTS = 0.020
+FORCE_SIEMENS = 0.1
+STROBE_NS = 4.0
+DECISION_NS = 3.0
 TIMEOUT_S = 3 * 3600
 
 
@@ -43,6 +53,7 @@ class Segment:
     phase: float
     level_i: float
     level_q: float
+    ramp: bool = False
 
 
 def emf_amplitude(dbm):
@@ -50,16 +61,59 @@ def emf_amplitude(dbm):
     return math.sqrt(8 * 50 * 10 ** (dbm / 10) / 1000)
 
 
-def boundaries(count):
+def boundaries(chosen):
     """Start and end of each segment in ns."""
-    starts = [0.0] + [FIRST_NS + SEGMENT_NS * index for index in range(count - 1)]
-    ends = starts[1:] + [starts[-1] + (FIRST_NS if count == 1 else SEGMENT_NS)]
-    return list(zip(starts, ends))
+    spans, start = [], 0.0
+    for index, segment in enumerate(chosen):
+        length = RAMP_NS if segment.ramp else FIRST_NS if index == 0 else SEGMENT_NS
+        spans.append((start, start + length))
+        start += length
+    return spans
 
 
-def windows(count):
-    """Averaging window of each segment in ns, at its end."""
-    return [(end - MARGIN_NS - WINDOW_NS, end - MARGIN_NS) for _, end in boundaries(count)]
+def windows(chosen):
+    """Averaging window of each segment in ns, at its end; None for a ramp."""
+    return [None if segment.ramp else (end - MARGIN_NS - WINDOW_NS, end - MARGIN_NS)
+            for segment, (_, end) in zip(chosen, boundaries(chosen))]
+
+
+def strobe_times(start, end):
+    """Rising strobe edges of a ramp segment in ns, clear of its two ends."""
+    times, edge = [], start + 12.0
+    while edge + DECISION_NS <= end - 4.0:
+        times.append(edge)
+        edge += STROBE_NS
+    return times
+
+
+def ramp_pwl(chosen, spans):
+    """Forced differential output: -RAMP_VOLTS to +RAMP_VOLTS across each ramp segment."""
+    points = ["0 0"]
+    for segment, (start, end) in zip(chosen, spans):
+        if segment.ramp:
+            points += [f"{start + 2}n 0", f"{start + 2.1}n {-RAMP_VOLTS}",
+                       f"{start + 8}n {-RAMP_VOLTS}", f"{end - 4}n {RAMP_VOLTS}", f"{end - 3.9}n 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def force_pwl(chosen, spans):
+    """1 while a ramp segment forces the outputs, else 0."""
+    points = ["0 0"]
+    for segment, (start, end) in zip(chosen, spans):
+        if segment.ramp:
+            points += [f"{start + 2}n 0", f"{start + 2.1}n 1", f"{end - 2}n 1", f"{end - 1.9}n 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def strobe_pwl(chosen, spans):
+    points = ["0 0"]
+    for segment, (start, end) in zip(chosen, spans):
+        if segment.ramp:
+            for edge in strobe_times(start, end):
+                high = edge + STROBE_NS / 2
+                points += [f"{edge:.3f}n 0", f"{edge + EDGE_PS / 1000:.3f}n {{vdd}}",
+                           f"{high:.3f}n {{vdd}}", f"{high + EDGE_PS / 1000:.3f}n 0"]
+    return "pwl(" + " ".join(points) + ")"
 
 
 def codes_of(chosen):
@@ -96,7 +150,7 @@ def emf_expression(chosen, spans):
 
 
 def deck(chosen, title):
-    spans = boundaries(len(chosen))
+    spans = boundaries(chosen)
     codes = codes_of(chosen)
     lines = [
         f"* {title}",
@@ -113,8 +167,13 @@ def deck(chosen, title):
         "xant emf rfin antenna",
         "Ven en_d 0 {vdd}",
         f"Ren en_d en {DRIVE_OHM}",
-        "Vstrobe strobe_d 0 0",
+        f"Vstrobe strobe_d 0 {strobe_pwl(chosen, spans)}",
         f"Rstrobe strobe_d strobe {DRIVE_OHM}",
+        # output forcing of ramp segments, off elsewhere
+        f"Vramp ramp 0 {ramp_pwl(chosen, spans)}",
+        f"Vforce force 0 {force_pwl(chosen, spans)}",
+        f"Bforce_i ioutp ioutn i = {FORCE_SIEMENS} * v(force) * (v(ioutp) - v(ioutn) - v(ramp))",
+        f"Bforce_q qoutp qoutn i = {FORCE_SIEMENS} * v(force) * (v(qoutp) - v(qoutn) - v(ramp))",
     ]
     for axis, index in (("i", 0), ("q", 1)):
         for bit in range(7):
@@ -131,26 +190,34 @@ def deck(chosen, title):
         # KLU solves the same matrix as the default solver, about 30% faster here
         ".option trtol=20 klu",
         ".control",
-        "save v(ioutp) v(ioutn) v(qoutp) v(qoutn)",
+        "set num_threads=1",
+        "save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(cmp_i) v(cmp_q)",
         f"tran 20p {spans[-1][1]}n 0 20p",
         "rusage all",
         "let vi = v(ioutp) - v(ioutn)",
         "let vq = v(qoutp) - v(qoutn)",
     ]
-    for segment, (start, end) in zip(chosen, windows(len(chosen))):
-        lines.append(f"meas tran seg_{segment.name}_i avg vi from={start:.4f}n to={end:.4f}n")
-        lines.append(f"meas tran seg_{segment.name}_q avg vq from={start:.4f}n to={end:.4f}n")
+    for segment, window, (start, end) in zip(chosen, windows(chosen), spans):
+        if window:
+            lines.append(f"meas tran seg_{segment.name}_i avg vi from={window[0]:.4f}n to={window[1]:.4f}n")
+            lines.append(f"meas tran seg_{segment.name}_q avg vq from={window[0]:.4f}n to={window[1]:.4f}n")
+            continue
+        for index, edge in enumerate(strobe_times(start, end)):
+            for axis in "iq":
+                lines.append(f"meas tran cmp_{segment.name}_v{axis}{index} find v{axis} at={edge:.3f}n")
+                lines.append(f"meas tran cmp_{segment.name}_d{axis}{index} find v(cmp_{axis}) "
+                             f"at={edge + DECISION_NS:.3f}n")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 class Bench:
-    """Runs segment decks in one folder and keeps their CPU time."""
+    """Runs segment decks in one folder."""
 
-    def __init__(self, folder, name):
+    def __init__(self, folder, name, vdd):
         self.folder = Path(folder)
         self.name = name
-        self.cpu_seconds = 0.0
+        self.vdd = vdd
 
     def run(self, label, chosen):
         path = self.folder / f"{self.name}_{label}.sp"
@@ -166,8 +233,25 @@ class Bench:
                   if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line or "failed!" in line]
         if done.returncode != 0 or errors:
             raise SimulationError(f"ngspice failed on {path.name}: {(errors or ['exit code %d' % done.returncode])[0]}")
-        cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", done.stdout)
-        self.cpu_seconds += float(cpu[-1]) if cpu else 0.0
-        names = [f"seg_{segment.name}_{axis}" for segment in chosen for axis in "iq"]
+        spans = boundaries(chosen)
+        names = []
+        for segment, (start, end) in zip(chosen, spans):
+            if segment.ramp:
+                names += [f"cmp_{segment.name}_{kind}{axis}{index}" for index in range(len(strobe_times(start, end)))
+                          for axis in "iq" for kind in "vd"]
+            else:
+                names += [f"seg_{segment.name}_{axis}" for axis in "iq"]
         values = measure.read_values(done.stdout, names)
-        return {segment.name: complex(values[f"seg_{segment.name}_i"], values[f"seg_{segment.name}_q"]) for segment in chosen}
+        found = {}
+        for segment, (start, end) in zip(chosen, spans):
+            if not segment.ramp:
+                found[segment.name] = complex(values[f"seg_{segment.name}_i"], values[f"seg_{segment.name}_q"])
+                continue
+            count = len(strobe_times(start, end))
+            threshold = []
+            for axis in "iq":
+                samples = [(values[f"cmp_{segment.name}_v{axis}{index}"],
+                            values[f"cmp_{segment.name}_d{axis}{index}"] > self.vdd / 2) for index in range(count)]
+                threshold.append(measure.comparator_threshold(samples))
+            found[segment.name] = complex(*threshold)
+        return found

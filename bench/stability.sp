@@ -111,6 +111,7 @@ Iotn outn 0    dc 0 ac 0
 
 
 .control
+set num_threads=1
 
 save i(vml) v(xlna.amp) v(xlna.gp) v(xlna.fb) v(rfin)
 
@@ -224,5 +225,6 @@ let cmfb_fc_mhz = cmfb_fc_hz/1e6
 print cmfb_pm_deg cmfb_fc_mhz
 meas ac cmfb_loop_dc_db find cm_db at=1e4
 rusage all
+shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 .end

@@ -91,7 +91,8 @@ Ccmpq cmp_q 0 10f
 .option trtol=20 klu
 
 .control
-save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(en) v(done)
+set num_threads=1
+save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(en) v(done) v(strobe_d)
 + v(ci6_d) v(ci5_d) v(ci4_d) v(ci3_d) v(ci2_d) v(ci1_d) v(ci0_d)
 + v(cq6_d) v(cq5_d) v(cq4_d) v(cq3_d) v(cq2_d) v(cq1_d) v(cq0_d) v(half_d)
 * XSPICE lowers trtol to 1 wherever there are 'A' devices, which tripled the
@@ -99,6 +100,7 @@ save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(en) v(done)
 set xtrtol=20
 tran 20p $&tstop 0 20p
 rusage all
+shell sh $ROOT/bench/cpu_seconds.sh
 
 let vi = v(ioutp) - v(ioutn)
 let vq = v(qoutp) - v(qoutn)
@@ -155,6 +157,54 @@ let leak_deg = 180 / pi * cph(leak_re + j(leak_im))
 let cancellation_db = 20 * log10(leak_v / res_v)
 print found_i found_q span_lsb leak_deg leak_v res_v
 
+* ----------------------------------------------------------------------------
+* The search, strobe by strobe
+* ----------------------------------------------------------------------------
+
+* What each comparator saw at the rising edge of each strobe, and the code
+* under test then. The level at strobe n + 1 is the code after step n.
+let half_vdd = vdd / 2
+let strobes = 11
+let index = 1
+while index le strobes
+  meas tran t_strobe when v(strobe_d) = $&half_vdd rise=$&index
+  meas tran strobe_vi find vi at=$&t_strobe
+  meas tran strobe_vq find vq at=$&t_strobe
+  meas tran strobe_li find level_i at=$&t_strobe
+  meas tran strobe_lq find level_q at=$&t_strobe
+  let strobe_ns = (t_strobe - t_en) * 1e9
+  let strobe_vi_mv = strobe_vi * 1e3
+  let strobe_vq_mv = strobe_vq * 1e3
+  echo "strobe $&index at $&strobe_ns ns: vi $&strobe_vi_mv mV, vq $&strobe_vq_mv mV, level ($&strobe_li, $&strobe_lq)"
+  if index eq 1
+    let first_vi = strobe_vi
+    let first_vq = strobe_vq
+    let first_ns = strobe_ns
+  end
+  let index = index + 1
+end
+print first_ns
+
+* The first strobe, at code zero, must see the carrier's own sign on each
+* axis where the carrier is more than two LSB from the other axis
+let first_agrees = 1
+if abs(leak_re) gt 2 * unit_v
+  if first_vi * leak_re lt 0
+    let first_agrees = 0
+  end
+end
+if abs(leak_im) gt 2 * unit_v
+  if first_vq * leak_im lt 0
+    let first_agrees = 0
+  end
+end
+print first_agrees
+
+* waveforms of the search for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata search.txt vi vq level_i level_q v(strobe_d) v(done)
+
 * The extraction holds only if the two probes moved the outputs along two
 * distinct axes by no more than a plausible step; otherwise no figure
 let axis_i_mag = sqrt(axis_i_re ^ 2 + axis_i_im ^ 2)
@@ -174,10 +224,14 @@ if axis_i_mag gt 1e-3
     end
   end
 end
-if extraction_ok gt 0.5
-  print cancellation_db
-else
+if extraction_ok lt 0.5
   echo "note: the probe codes did not move the outputs as two DAC axes would, so no cancellation figure is printed"
+else
+  if first_agrees lt 0.5
+    echo "note: the first strobe saw a sign that the carrier does not have, so the search did not start from a working core and no cancellation figure is printed"
+  else
+    print cancellation_db
+  end
 end
 .endc
 

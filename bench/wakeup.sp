@@ -8,12 +8,11 @@
 .param vdd    = 1.8
 .param fc     = 915e6
 .param ten    = 20n
-.param tstop  = 720n
+.param tstop  = 520n
 .param code_i = 0
 .param code_q = 0
 .param half   = 0
-.csparam fc = {fc}
-.csparam ten = {ten}
+.csparam vdd = {vdd}
 .csparam tstop = {tstop}
 
 Vdd vdd 0 {vdd}
@@ -25,7 +24,10 @@ Vemf emf 0 0
 xant emf rfin antenna
 
 .include common/codes.spice
-Ven en_d 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
+
+* EN rises at ten; Vop lifts it for the reference operating point only
+Ven en_step 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
+Vop en_d en_step 0
 Ren en_d en 500
 
 xcore vdd 0 rfin lo2x en ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0
@@ -34,73 +36,50 @@ Ccmpi cmp_i 0 10f
 Ccmpq cmp_q 0 10f
 
 * ----------------------------------------------------------------------------
-* Run and figures
+* Run
 * ----------------------------------------------------------------------------
 
-* The bias is read as the current of each block's bias diode and as VCM. Each
-* signal settles at the last time it lies outside its band (2% of the final
-* value for the bias, 10 mV for the TIA outputs); the final value is its mean
-* over the last 64 LO cycles.
-* KLU solves the same matrix as the default solver, about 30% faster here
+* The lines are written out twice: at the operating point with EN high, which
+* is their settled value, and over the wake-up from power-down. The post
+* script bench/wakeup.py judges them.
 .option trtol=20 klu
 
 .control
-save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xcore.vcm)
-+ @m.xcore.xlnta.xmr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xcore.xdac.xref.msky130_fd_pr__nfet_01v8[id]
-+ @m.xcore.xtiai.xbd.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xcore.xtiaq.xbd.msky130_fd_pr__pfet_01v8_lvt[id]
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(en) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
++ v(xcore.vcm) v(xcore.x) v(xcore.ib_lnta) v(xcore.ib_dac) v(xcore.ib_tiai) v(xcore.ib_tiaq)
++ v(xcore.xbias.nb) v(xcore.xbias.pb) v(xcore.xbias.dac_gate) v(xcore.xbias.tia_gate)
++ v(xcore.xlnta.amp) v(xcore.xlnta.tail_bias)
++ v(xcore.xdac.vbp) v(xcore.xdac.vcn) v(xcore.xdac.vcp)
++ v(xcore.xtiai.nbias) v(xcore.xtiai.ctl) v(xcore.xtiai.tail) v(xcore.xtiai.cmtail)
++ v(xcore.xtiaq.nbias) v(xcore.xtiaq.ctl) v(xcore.xtiaq.tail) v(xcore.xtiaq.cmtail)
++ v(xcore.bbip) v(xcore.bbin) v(xcore.bbqp) v(xcore.bbqn) v(xcore.xmix.y)
+
+alter @vop[dc] = $&vdd
+op
+wrdata wake_op.txt v(ioutp) v(ioutn) v(qoutp) v(qoutn)
++ v(xcore.vcm) v(xcore.x) v(xcore.ib_lnta) v(xcore.ib_dac) v(xcore.ib_tiai) v(xcore.ib_tiaq)
++ v(xcore.xbias.nb) v(xcore.xbias.pb) v(xcore.xbias.dac_gate) v(xcore.xbias.tia_gate)
++ v(xcore.xlnta.amp) v(xcore.xlnta.tail_bias)
++ v(xcore.xdac.vbp) v(xcore.xdac.vcn) v(xcore.xdac.vcp)
++ v(xcore.xtiai.nbias) v(xcore.xtiai.ctl) v(xcore.xtiai.tail) v(xcore.xtiai.cmtail)
++ v(xcore.xtiaq.nbias) v(xcore.xtiaq.ctl) v(xcore.xtiaq.tail) v(xcore.xtiaq.cmtail)
++ v(xcore.bbip) v(xcore.bbin) v(xcore.bbqp) v(xcore.bbqn) v(xcore.xmix.y)
+
+alter @vop[dc] = 0
 tran 20p $&tstop 0 20p
 rusage all
-
-let to = tstop
-let from = to - 64 / fc
-let bias_lnta = @m.xcore.xlnta.xmr.msky130_fd_pr__nfet_01v8[id]
-let bias_dac = @m.xcore.xdac.xref.msky130_fd_pr__nfet_01v8[id]
-let bias_tiai = @m.xcore.xtiai.xbd.msky130_fd_pr__pfet_01v8_lvt[id]
-let bias_tiaq = @m.xcore.xtiaq.xbd.msky130_fd_pr__pfet_01v8_lvt[id]
-let bias_vcm = v(xcore.vcm)
-let out_ip = v(ioutp)
-let out_in = v(ioutn)
-let out_qp = v(qoutp)
-let out_qn = v(qoutn)
-
-let wake_s = 0
-foreach name bias_lnta bias_dac bias_tiai bias_tiaq bias_vcm
-  meas tran final avg $name from=$&from to=$&to
-  let outside = abs($name - final) gt 0.02 * abs(final)
-  let last = vecmax(time * outside)
-  let settle_ns = (last - ten) * 1e9
-  echo "settle_$name = $&settle_ns"
-  if last > wake_s
-    let wake_s = last
-  end
-end
-* A TIA output that settles far from VCM has not woken into its operating
-* point, so its settling time is no wake-up time
-meas tran vcm_final avg bias_vcm from=$&from to=$&to
-let outputs_ok = 1
-foreach name out_ip out_in out_qp out_qn
-  meas tran final avg $name from=$&from to=$&to
-  let outside = abs($name - final) gt 0.01
-  let last = vecmax(time * outside)
-  let settle_ns = (last - ten) * 1e9
-  let offset_mv = (final - vcm_final) * 1e3
-  echo "settle_$name = $&settle_ns"
-  echo "from_vcm_$name = $&offset_mv"
-  if abs(final - vcm_final) gt 0.15
-    let outputs_ok = 0
-  end
-  if last > wake_s
-    let wake_s = last
-  end
-end
-let wake_ns = (wake_s - ten) * 1e9
-if outputs_ok gt 0.5
-  print wake_ns
-else
-  echo "note: a TIA output settles more than 150 mV from VCM, so the core has not woken into its operating point and no wake-up time is printed"
-end
+shell sh $ROOT/bench/cpu_seconds.sh
+wrdata wake_tran.txt v(en) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
++ v(xcore.vcm) v(xcore.x) v(xcore.ib_lnta) v(xcore.ib_dac) v(xcore.ib_tiai) v(xcore.ib_tiaq)
++ v(xcore.xbias.nb) v(xcore.xbias.pb) v(xcore.xbias.dac_gate) v(xcore.xbias.tia_gate)
++ v(xcore.xlnta.amp) v(xcore.xlnta.tail_bias)
++ v(xcore.xdac.vbp) v(xcore.xdac.vcn) v(xcore.xdac.vcp)
++ v(xcore.xtiai.nbias) v(xcore.xtiai.ctl) v(xcore.xtiai.tail) v(xcore.xtiai.cmtail)
++ v(xcore.xtiaq.nbias) v(xcore.xtiaq.ctl) v(xcore.xtiaq.tail) v(xcore.xtiaq.cmtail)
++ v(xcore.bbip) v(xcore.bbin) v(xcore.bbqp) v(xcore.bbqn) v(xcore.xmix.y)
 .endc
 
 .end

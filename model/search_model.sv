@@ -5,8 +5,9 @@
 `timescale 1ps / 1ps
 
 // First-cut model of the core for the search: the baseband output is the
-// leakage vector plus each axis level times its DAC vector, in volts, and
-// each comparator trips above its input offset. The search is the RTL itself.
+// carrier's vector, plus the TIA outputs' offset, plus each axis level times
+// its DAC vector, in volts, and each comparator trips above its own
+// threshold. The search is the RTL itself.
 module search_model;
 
     localparam longint CLK_PS = 31250;
@@ -26,7 +27,8 @@ module search_model;
     real leak_re, leak_im;
     real axis_i_re, axis_i_im;
     real axis_q_re, axis_q_im;
-    real offset_i, offset_q;
+    real offset_re, offset_im;
+    real threshold_i, threshold_q;
     real level_i, level_q;
     real out_re, out_im;
 
@@ -66,10 +68,10 @@ module search_model;
     always @* begin
         level_i = en_core ? level_of(code_i, half) : 0.0;
         level_q = en_core ? level_of(code_q, half) : 0.0;
-        out_re  = leak_re + level_i * axis_i_re + level_q * axis_q_re;
-        out_im  = leak_im + level_i * axis_i_im + level_q * axis_q_im;
-        cmp_i   = out_re > offset_i;
-        cmp_q   = out_im > offset_q;
+        out_re  = leak_re + offset_re + level_i * axis_i_re + level_q * axis_q_re;
+        out_im  = leak_im + offset_im + level_i * axis_i_im + level_q * axis_q_im;
+        cmp_i   = out_re > threshold_i;
+        cmp_q   = out_im > threshold_q;
     end
 
     // ------------------------------------------------------------------------
@@ -92,8 +94,10 @@ module search_model;
         axis_i_im = need("axis_i_im");
         axis_q_re = need("axis_q_re");
         axis_q_im = need("axis_q_im");
-        offset_i  = need("offset_i");
-        offset_q  = need("offset_q");
+        offset_re   = need("offset_re");
+        offset_im   = need("offset_im");
+        threshold_i = need("threshold_i");
+        threshold_q = need("threshold_q");
 
         repeat (2) @(posedge clk);
         rst_n = 1'b1;

@@ -154,5 +154,28 @@ class WorstScript(unittest.TestCase):
             self.worst.main(["w", "largest", "a"], "a = 1\n")
 
 
+
+class Threshold(unittest.TestCase):
+
+    def test_known_threshold_in_both_orders(self):
+        samples = [(-0.010 + 0.002 * index, -0.010 + 0.002 * index > 0.0031) for index in range(11)]
+        self.assertAlmostEqual(measure.comparator_threshold(samples), 0.003)
+        self.assertAlmostEqual(measure.comparator_threshold(list(reversed(samples))), 0.003)
+
+    def test_inverted_decisions_fail(self):
+        samples = [(-0.010 + 0.002 * index, -0.010 + 0.002 * index < 0.0031) for index in range(11)]
+        with self.assertRaises(measure.MeasureError):
+            measure.comparator_threshold(samples)
+
+    def test_one_sided_sweep_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.comparator_threshold([(0.001, True), (0.002, True)])
+        with self.assertRaises(measure.MeasureError):
+            measure.comparator_threshold([])
+
+    def test_slow_decision_inside_band(self):
+        samples = [(-0.004, False), (-0.001, True), (0.0005, False), (0.004, True)]
+        self.assertAlmostEqual(measure.comparator_threshold(samples), -0.00025)
+
 if __name__ == "__main__":
     unittest.main()

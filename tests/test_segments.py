@@ -20,14 +20,34 @@ class Timing(unittest.TestCase):
         self.assertAlmostEqual(segments.emf_amplitude(-30) * 10 ** 0.5, segments.emf_amplitude(-20))
 
     def test_boundaries_and_windows(self):
-        self.assertEqual(segments.boundaries(3), [(0.0, 200.0), (200.0, 305.0), (305.0, 410.0)])
-        window = segments.windows(3)
+        plain = [segments.Segment(name, None, None, 0, 0) for name in "abc"]
+        self.assertEqual(segments.boundaries(plain), [(0.0, 200.0), (200.0, 305.0), (305.0, 410.0)])
+        window = segments.windows(plain)
         self.assertAlmostEqual(window[1][1], 295.0)
         self.assertAlmostEqual(window[1][1] - window[1][0], 32 / 915e6 * 1e9)
-        self.assertEqual(segments.boundaries(1), [(0.0, 200.0)])
+        self.assertEqual(segments.boundaries(plain[:1]), [(0.0, 200.0)])
+
+    def test_ramp_segment(self):
+        chosen = [segments.Segment("a", None, None, 0, 0), segments.Segment("r", None, None, 0, 0, ramp=True),
+                  segments.Segment("b", None, None, 0, 0)]
+        self.assertEqual(segments.boundaries(chosen), [(0.0, 200.0), (200.0, 310.0), (310.0, 415.0)])
+        self.assertIsNone(segments.windows(chosen)[1])
+        edges = segments.strobe_times(200.0, 310.0)
+        self.assertEqual(edges[0], 212.0)
+        self.assertLessEqual(edges[-1] + segments.DECISION_NS, 306.0)
+        self.assertEqual(len(edges), 23)
+        # the forced output rises through zero inside the segment, and the
+        # forcing is off outside it
+        ramp = segments.ramp_pwl(chosen, segments.boundaries(chosen))
+        self.assertIn("208.0n -0.02", ramp)
+        self.assertIn("306.0n 0.02", ramp)
+        self.assertTrue(ramp.endswith("306.1n 0)"))
+        force = segments.force_pwl(chosen, segments.boundaries(chosen))
+        self.assertEqual(force, "pwl(0 0 202.0n 0 202.1n 1 308.0n 1 308.1n 0)")
 
     def test_pwl_edges_at_segment_starts(self):
-        text = segments.pwl([0, 1, 1, 0], segments.boundaries(4))
+        plain = [segments.Segment(name, None, None, 0, 0) for name in "abcd"]
+        text = segments.pwl([0, 1, 1, 0], segments.boundaries(plain))
         self.assertEqual(text, "pwl(0 {0*vdd} 200.0n {0*vdd} 200.1n {1*vdd} 410.0n {1*vdd} 410.1n {0*vdd})")
 
     def test_codes_share_half(self):
@@ -38,7 +58,7 @@ class Timing(unittest.TestCase):
 
     def test_emf_only_where_leakage(self):
         chosen = [segments.Segment("a", None, None, 0, 0), segments.Segment("b", -20, 240, 0, 0)]
-        text = segments.emf_expression(chosen, segments.boundaries(2))
+        text = segments.emf_expression(chosen, segments.boundaries(chosen))
         self.assertIn("u(time-200.0n)", text)
         self.assertIn("4.188790", text)
         self.assertEqual(text.count("sin("), 1)
