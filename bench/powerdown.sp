@@ -28,14 +28,14 @@ xcore vdd 0 rfin lo2x en ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0
 Ccmpi cmp_i 0 10f
 Ccmpq cmp_q 0 10f
 
-* Every dynamic node of the LO generator, the comparator latches and the
-* floating RF nodes start at mid-rail, the worst place for a node that the
-* power-down should hold.
-.ic v(xcore.xlo.q1)={vdd/2} v(xcore.xlo.q2)={vdd/2} v(xcore.xlo.q1_n)={vdd/2} v(xcore.xlo.q2_b)={vdd/2}
-+ v(xcore.xlo.ff1_stage1)={vdd/2} v(xcore.xlo.ff1_stage2)={vdd/2}
-+ v(xcore.xlo.ff2_stage1)={vdd/2} v(xcore.xlo.ff2_stage2)={vdd/2}
-+ v(xcore.xlo.clk)={vdd/2} v(xcore.xlo.clk_b)={vdd/2}
-+ v(xcore.x)={vdd/2} v(ioutp)={vdd/2} v(ioutn)={vdd/2} v(qoutp)={vdd/2} v(qoutn)={vdd/2}
+* The run starts from the operating point with EN low, which is the state the
+* core settles to after a long power-down. Mid-rail starting values were
+* dropped, because the core then spends microseconds draining the charge they
+* leave (a TIA input pair tail, node X) and the mean of the second microsecond
+* was not the steady current. The divider's hold from mid-rail is shown by
+* blk_lo_gen. Only the comparators' output latches are set, to keep the
+* operating point off their metastable state.
+.ic v(cmp_i)=0 v(cmp_q)=0
 
 * ----------------------------------------------------------------------------
 * Supply charge meter
@@ -51,18 +51,35 @@ Cmeter charge 0 1n
 * Run and figures
 * ----------------------------------------------------------------------------
 
-* The current is read over the second microsecond of the run.
 * KLU solves the same matrix as the default solver, about 30% faster here
 .option trtol=20 klu
 
 .control
+set num_threads=1
 save v(charge)
-tran 50p 2u 0 50p
+tran 50p 400n 0 50p
 rusage all
-meas tran charge_start find v(charge) at=1u
-meas tran charge_end find v(charge) at=2u
-let idd_ua = (charge_start - charge_end) * 1e-9 / 1e-6 * 1e6
-print idd_ua
+
+* Mean current over two halves of the window after 100 ns. Each edge falls on
+* a whole LO2X period (183, 458 and 732 periods), because LO2X moves tens of
+* fC through the supply within a period.
+meas tran charge_a find v(charge) at=100.0n
+meas tran charge_b find v(charge) at=250.273n
+meas tran charge_c find v(charge) at=400.0n
+let idd_first_ua  = (charge_a - charge_b) * 1e-9 / 150.273e-9 * 1e6
+let idd_second_ua = (charge_b - charge_c) * 1e-9 / 149.727e-9 * 1e6
+print idd_first_ua idd_second_ua
+
+* The figure stands only when the two halves agree within 5% or 50 nA, so a
+* node still charging in the window gives no figure.
+let drift_ua = abs(idd_second_ua - idd_first_ua)
+let steady = (drift_ua le 0.05) + (drift_ua le 0.05 * abs(idd_second_ua))
+if steady > 0
+  let idd_ua = (charge_a - charge_c) * 1e-9 / 300e-9 * 1e6
+  print idd_ua
+else
+  echo "powerdown: current still drifting in the window, no figure"
+end
 .endc
 
 .end

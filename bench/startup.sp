@@ -34,14 +34,14 @@ Cw_qa tqa   0     60f
 Cw_da daca  0     60f
 Cw_va vcma  0     80f
 
-* TIA and RF-DAC diode stand-ins, TIA common-mode gates
+* TIA and RF-DAC reference diode stand-ins, TIA common-mode gates
 Vmia  tia1  tia   0
-Xtia  tia1  tia1  vdda  vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtia  tia1  tia1  vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
 Vmqa  tqa1  tqa   0
-Xtqa  tqa1  tqa1  vdda  vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtqa  tqa1  tqa1  vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
 Vmda  daca  dca1  0
-Xdda  dca1  dca1  0     0    sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cvca  vcma  0     0.1p
+Xdda  dca1  dca1  0     0    sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9
+Cvca  vcma  0     0.35p
 
 * ----------------------------------------------------------------------------
 * Reference copy: steady supply, EN rises as the ramp ends
@@ -67,12 +67,12 @@ Cw_db dacb  0     60f
 Cw_vb vcmb  0     80f
 
 Vmib  tib1  tib   0
-Xtib  tib1  tib1  vddb  vddb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtib  tib1  tib1  vddb  vddb sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
 Vmqb  tqb1  tqb   0
-Xtqb  tqb1  tqb1  vddb  vddb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtqb  tqb1  tqb1  vddb  vddb sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
 Vmdb  dacb  dcb1  0
-Xddb  dcb1  dcb1  0     0    sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cvcb  vcmb  0     0.1p
+Xddb  dcb1  dcb1  0     0    sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9
+Cvcb  vcmb  0     0.35p
 
 .control
 set num_threads=1

@@ -8,18 +8,20 @@
 * Beta multiplier
 * ----------------------------------------------------------------------------
 
-* Xmn1 runs at the LNTA replica's current density, so the LNTA's gm tracks 1/Rs
-Xmn1     nb         nb         VSS        VSS        sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmn2a    pb         nb         ns         VSS        sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmn2b    pb         nb         ns         VSS        sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmn2c    pb         nb         ns         VSS        sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmn2d    pb         nb         ns         VSS        sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* K = 4, so Rs = 1/gm(Xmn1), 3.0 k at 28 uA
-Xrs      ns         VSS        VSS                   sky130_fd_pr__res_high_po w=1.41 l=11.8
+* 96 uA at tt. The loop turns a threshold offset between its branches into
+* about 1.8% of current per mV, so every device is long, in strong inversion
+* and large (0.9% sigma from each side). K = 4 as four separate copies of
+* Xmn1. The loop's positive feedback stretches its settling to about three
+* node time constants, which sets the current against the gate area.
+Xmn1     nb         nb         VSS        VSS        sky130_fd_pr__nfet_01v8 w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+Xmn2a    pb         nb         ns         VSS        sky130_fd_pr__nfet_01v8 w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+Xmn2b    pb         nb         ns         VSS        sky130_fd_pr__nfet_01v8 w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+Xmn2c    pb         nb         ns         VSS        sky130_fd_pr__nfet_01v8 w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+Xmn2d    pb         nb         ns         VSS        sky130_fd_pr__nfet_01v8 w=17 l=2.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+Xrs      ns         VSS        VSS                   sky130_fd_pr__res_high_po w=6 l=25
 
-* W/L 20 keeps Vsg near 1.2 V at ss
-Xmp1     nb         pb         VDD        VDD        sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmp2     pb         pb         VDD        VDD        sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xmp1     nb         pb         VDD        VDD        sky130_fd_pr__pfet_01v8 w=96 l=3.1 nf=2 ad=13.92 as=27.84 pd=96.58 ps=193.16
+Xmp2     pb         pb         VDD        VDD        sky130_fd_pr__pfet_01v8 w=96 l=3.1 nf=2 ad=13.92 as=27.84 pd=96.58 ps=193.16
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -35,8 +37,11 @@ Xmst     pb         start      VSS        VSS        sky130_fd_pr__nfet_01v8 w=1
 * LNTA output
 * ----------------------------------------------------------------------------
 
-* 3x the core, 86 uA into the LNTA replica, which sets about 3.5 mA in the LNTA
-Xmpl     IB_LNTA    pb         VDD        VDD        sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* A copy of the core's long PMOS would load pb with about 30 pF, so the core
+* is copied through an NMOS leg at twice its current into a 1 um PMOS stage.
+Xmnl     lnta_gate  nb         VSS        VSS        sky130_fd_pr__nfet_01v8 w=34 l=2.5 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16
+Xmpd     lnta_gate  lnta_gate  VDD        VDD        sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+Xmpl     IB_LNTA    lnta_gate  VDD        VDD        sky130_fd_pr__pfet_01v8 w=500 l=1 nf=25 ad=69.6 as=75.4 pd=486.96 ps=527.54
 
 * ----------------------------------------------------------------------------
 * Reference divider
@@ -54,30 +59,31 @@ Xrd3     dac_ref    VSS        VSS                   sky130_fd_pr__res_high_po w
 * ----------------------------------------------------------------------------
 
 * dac_r is forced to dac_ref, so IB_DAC = 4/18 VDD / Rdac
-* 20 uA tail from the core
-Xmpa     dac_tail   pb         VDD        VDD        sky130_fd_pr__pfet_01v8 w=7.3 l=0.5 ad=2.117 as=2.117 pd=15.18 ps=15.18
-Xma1     dac_mirror dac_r      dac_tail   VDD        sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xma2     dac_gate   dac_ref    dac_tail   VDD        sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xma3     dac_mirror dac_mirror dac_foot   VSS        sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xma4     dac_gate   dac_mirror dac_foot   VSS        sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 24 uA tail from the core
+Xmpa     dac_tail   pb         VDD        VDD        sky130_fd_pr__pfet_01v8 w=24 l=3.1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 40 um2 LVT pair and 32 um2 loads, about 2.5 mV of offset sigma
+Xma1     dac_mirror dac_r      dac_tail   VDD        sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xma2     dac_gate   dac_ref    dac_tail   VDD        sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xma3     dac_mirror dac_mirror dac_foot   VSS        sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xma4     dac_gate   dac_mirror dac_foot   VSS        sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pass device and its mirrors share dac_gate, the dominant pole
-Xmps     dac_r      dac_gate   VDD        VDD        sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 18.9 k, same poly as the LNTA feedback resistor
-Xrdac    dac_r      VSS        VSS                   sky130_fd_pr__res_high_po w=0.69 l=39.0
+Xmps     dac_r      dac_gate   VDD        VDD        sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* 9.45 k, 40 uA, same poly as the LNTA feedback resistor
+Xrdac    dac_r      VSS        VSS                   sky130_fd_pr__res_high_po w=1.38 l=39.0
 
-* 136 uA, 6.8x the reference
-Xmpo     IB_DAC     dac_gate   VDD        VDD        sky130_fd_pr__pfet_01v8 w=68 l=1 nf=4 ad=9.86 as=12.33 pd=72.32 ps=90.4
+* 136 uA from the 41 uA reference
+Xmpo     IB_DAC     dac_gate   VDD        VDD        sky130_fd_pr__pfet_01v8 w=133 l=1 nf=8 ad=19.285 as=24.106 pd=135.32 ps=169.15
 
 * ----------------------------------------------------------------------------
 * TIA sinks
 * ----------------------------------------------------------------------------
 
-* 64 uA each from the VDD/R reference, which spreads 17 to 23 uA over
-* corners at 20 uA against 12 to 33 uA from the core.
-Xmpt     tia_gate   dac_gate   VDD        VDD        sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
-Xmnt     tia_gate   tia_gate   VSS        VSS        sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmti     IB_TIAI    tia_gate   VSS        VSS        sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=2 ad=0.928 as=1.856 pd=7.38 ps=14.76
-Xmtq     IB_TIAQ    tia_gate   VSS        VSS        sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=2 ad=0.928 as=1.856 pd=7.38 ps=14.76
+* 64 uA each from the VDD/R reference, which spreads much less over corners
+* than the core.
+Xmpt     tia_gate   dac_gate   VDD        VDD        sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+Xmnt     tia_gate   tia_gate   VSS        VSS        sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmti     IB_TIAI    tia_gate   VSS        VSS        sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+Xmtq     IB_TIAQ    tia_gate   VSS        VSS        sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
 
 * ----------------------------------------------------------------------------
 * Power-down
@@ -87,6 +93,7 @@ Xmip     en_b       EN         VDD        VDD        sky130_fd_pr__pfet_01v8 w=0
 Xmin     en_b       EN         VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 Xmxpb    pb         EN         VDD        VDD        sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmxpl    lnta_gate  EN         VDD        VDD        sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmxod    dac_gate   EN         VDD        VDD        sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmxnb    nb         en_b       VSS        VSS        sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmxnt    tia_gate   en_b       VSS        VSS        sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -33,8 +33,10 @@ Cbpf     x          VSS                              0.8p
 * NMOS bias from replica
 * ----------------------------------------------------------------------------
 
-* 1/36 of Xmn, about 42x in current at X = VDD/2
-Xmr      IB         IB         VSS        VSS        sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Eight of the 6 um fingers of Xmn, in the same strip order, so the pair
+* shares its short-channel and width effects. Their threshold mismatch moves
+* the LNTA current by 1.8% (sigma), the replica's share being 1.6%.
+Xmr      IB         IB         VSS        VSS        sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 * keeps RF from the gate off the bias line, bottom plate on VSS
 Xcdec    IB         VSS                              sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * 5 k with 1.7 pF, 9 ns
@@ -78,8 +80,8 @@ Xrbp     amp        gp         VSS                   sky130_fd_pr__res_high_po w
 * about 200 ns at ss. While EN is high and X is below about 0.5 V, wake ties
 * the gate to a PMOS diode fed from the NMOS replica, so the gate lands near
 * its final level and the loop only trims the rest.
-Xmwp1    wake_p     en_b       VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmwp2    wake       x          wake_p     VDD        sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmwp1    wake_p     en_b       VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmwp2    wake       x          wake_p     VDD        sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmwn1    wake       x          VSS        VSS        sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmwn2    wake       en_b       VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -100,7 +102,10 @@ Xmsib    IB         en_b       VSS        VSS        sky130_fd_pr__nfet_01v8 w=1
 Xmso     amp        EN         VDD        VDD        sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmsbp    tail_bias  EN         VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmsrf    ref_foot   EN         VSS        VSS        sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* X floats while off, so the pair leaks as a stack (3 nA at ff, 4 uA with X held low)
+* X floats while off, at the level where the leakage of Xmp meets that of the
+* RF-DAC steering switches (0.7 to 1.7 V). Held at VDD it let the RF-DAC
+* leak 1.4 uA at ff, held low it let Xmp leak 4 uA.
 Xmsx     sense_foot EN         VSS        VSS        sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmsm     mirror     en_b       VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends lnta

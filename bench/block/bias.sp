@@ -44,15 +44,21 @@ Cw_q  tq    0     60f
 Cw_d  dac   0     60f
 Cw_v  vcm   0     80f
 
-* TIA and RF-DAC diode stand-ins
+* TIA reference diodes, with the gates that hang on each TIA's IB line
 Vmi   ti1   ti    0
-Xti   ti1   ti1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xti   ti1   ti1   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
+Xgi   vdd   ti1   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1296 l=1 nf=270 ad=187.9 as=189.3 pd=1374 ps=1384
 Vmq   tq1   tq    0
-Xtq   tq1   tq1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtq   tq1   tq1   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
+Xgq   vdd   tq1   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1296 l=1 nf=270 ad=187.9 as=189.3 pd=1374 ps=1384
+
+* RF-DAC reference diode and the source gates of its two sink arrays
 Vmd   dac   dac1  0
-Xdd   dac1  dac1  0     0    sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdd   dac1  dac1  0     0    sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9
+Xgd   0     dac1  0     0    sky130_fd_pr__nfet_01v8 w=660 l=2 nf=132 ad=95.7 as=97.15 pd=698.3 ps=708.9
+
 * common-mode loop gates of both TIAs
-Cvc   vcm   0     0.1p
+Cvc   vcm   0     0.35p
 
 .control
 set num_threads=1
@@ -96,7 +102,7 @@ print ib_lnta_ua ib_tiai_ua ib_tiaq_ua ib_dac_ua vcm_v idd_ua
 * Settling from EN
 * ----------------------------------------------------------------------------
 
-* last time each output leaves its 2% band
+* last time each output leaves its 2% band, from the EN edge
 let el = abs(i(vml)/il - 1)
 let ei = abs(i(vmi)/iti - 1)
 let eq = abs(i(vmq)/itq - 1)
@@ -107,20 +113,13 @@ meas tran ti when ei=0.02 cross=last
 meas tran tq when eq=0.02 cross=last
 meas tran td when ed=0.02 cross=last
 meas tran tv when ev=0.02 cross=last
-let tmax = tl
-if ti > tmax
-  let tmax = ti
-end
-if tq > tmax
-  let tmax = tq
-end
-if td > tmax
-  let tmax = td
-end
-if tv > tmax
-  let tmax = tv
-end
-let settle_ns = (tmax - 200.05n)*1e9
+let settle_lnta_ns = (tl - 200.05n)*1e9
+let settle_tiai_ns = (ti - 200.05n)*1e9
+let settle_tiaq_ns = (tq - 200.05n)*1e9
+let settle_dac_ns  = (td - 200.05n)*1e9
+let settle_vcm_ns  = (tv - 200.05n)*1e9
+print settle_lnta_ns settle_tiai_ns settle_tiaq_ns settle_dac_ns settle_vcm_ns
+let settle_ns = max(max(max(settle_lnta_ns, settle_tiai_ns), max(settle_tiaq_ns, settle_dac_ns)), settle_vcm_ns)
 print settle_ns
 
 * ----------------------------------------------------------------------------

@@ -40,11 +40,11 @@ Cdac1 x1    0     0.4p
 Cw_x1 x1    0     60f
 Cw_b1 ib1   0     60f
 
-* bias loads, stand-ins for the TIA and RF-DAC diodes
-Xti1  ti1   ti1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtq1  tq1   tq1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdd1  dac1  dac1  0     0    sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cvc1  vcm1  0     0.1p
+* bias loads, stand-ins for the TIA and RF-DAC reference diodes
+Xti1  ti1   ti1   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
+Xtq1  tq1   tq1   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
+Xdd1  dac1  dac1  0     0    sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9
+Cvc1  vcm1  0     0.35p
 
 * ----------------------------------------------------------------------------
 * Large-signal copy, -20 dBm tone
@@ -62,10 +62,10 @@ Cdac2 x2    0     0.4p
 Cw_x2 x2    0     60f
 Cw_b2 ib2   0     60f
 
-Xti2  ti2   ti2   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtq2  tq2   tq2   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdd2  dac2  dac2  0     0    sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cvc2  vcm2  0     0.1p
+Xti2  ti2   ti2   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
+Xtq2  tq2   tq2   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
+Xdd2  dac2  dac2  0     0    sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9
+Cvc2  vcm2  0     0.35p
 
 .control
 set num_threads=1

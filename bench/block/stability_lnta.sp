@@ -32,11 +32,11 @@ Cdac  x     0     0.4p
 Cw_x  x     0     60f
 Cw_b  ib    0     60f
 
-* bias loads, stand-ins for the TIA and RF-DAC diodes
-Xti   ti    ti    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtq   tq    tq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdd   dac   dac   0     0    sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cvc   vcm   0     0.1p
+* bias loads, stand-ins for the TIA and RF-DAC reference diodes
+Xti   ti    ti    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
+Xtq   tq    tq    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
+Xdd   dac   dac   0     0    sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9
+Cvc   vcm   0     0.35p
 
 * ----------------------------------------------------------------------------
 * Loop probes
