@@ -61,18 +61,22 @@ Xrd3     dac_ref    VSS        VSS                   sky130_fd_pr__res_high_po w
 * dac_r is forced to dac_ref, so IB_DAC = 4/18 VDD / Rdac
 * 24 uA tail from the core
 Xmpa     dac_tail   pb         VDD        VDD        sky130_fd_pr__pfet_01v8 w=24 l=3.1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 40 um2 LVT pair and 32 um2 loads, about 2.5 mV of offset sigma
-Xma1     dac_mirror dac_r      dac_tail   VDD        sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xma2     dac_gate   dac_ref    dac_tail   VDD        sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 40 um2 LVT pair and 32 um2 loads, 2.4 mV of offset sigma. The pair is long
+* to hold its gm down, so the loop crosses unity near 15 MHz, below the poles
+* of dac_r and dac_mirror.
+Xma1     dac_mirror dac_r      dac_tail   VDD        sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xma2     dac_gate   dac_ref    dac_tail   VDD        sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xma3     dac_mirror dac_mirror dac_foot   VSS        sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xma4     dac_gate   dac_mirror dac_foot   VSS        sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* pass device and its mirrors share dac_gate, the dominant pole
-Xmps     dac_r      dac_gate   VDD        VDD        sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* Pass device and its mirrors share dac_gate, the dominant pole. At L = 2 um
+* and 0.3 V of overdrive they have half the gain and half the mismatch per mV
+* of a 1 um device in the same area.
+Xmps     dac_r      dac_gate   VDD        VDD        sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 9.45 k, 40 uA, same poly as the LNTA feedback resistor
 Xrdac    dac_r      VSS        VSS                   sky130_fd_pr__res_high_po w=1.38 l=39.0
 
 * 136 uA from the 41 uA reference
-Xmpo     IB_DAC     dac_gate   VDD        VDD        sky130_fd_pr__pfet_01v8 w=133 l=1 nf=8 ad=19.285 as=24.106 pd=135.32 ps=169.15
+Xmpo     IB_DAC     dac_gate   VDD        VDD        sky130_fd_pr__pfet_01v8 w=66 l=2 nf=4 ad=9.57 as=14.355 pd=67.16 ps=100.74
 
 * ----------------------------------------------------------------------------
 * TIA sinks
@@ -80,7 +84,7 @@ Xmpo     IB_DAC     dac_gate   VDD        VDD        sky130_fd_pr__pfet_01v8 w=1
 
 * 64 uA each from the VDD/R reference, which spreads much less over corners
 * than the core.
-Xmpt     tia_gate   dac_gate   VDD        VDD        sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+Xmpt     tia_gate   dac_gate   VDD        VDD        sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xmnt     tia_gate   tia_gate   VSS        VSS        sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmti     IB_TIAI    tia_gate   VSS        VSS        sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
 Xmtq     IB_TIAQ    tia_gate   VSS        VSS        sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16

@@ -51,24 +51,24 @@ exit from its 2% band after EN rises (schematic).
      - 92
      - 29
    * - IB_TIAI, IB_TIAQ
-     - 90
      - 88
-     - 83
+     - 77
+     - 75
    * - IB_DAC
-     - 88
-     - 85
-     - 80
+     - 71
+     - 72
+     - 73
    * - VCM
-     - 84
-     - 82
-     - 78
+     - 72
+     - 69
+     - 66
    * - LNTA NMOS gate (gn_settle_ns)
      - 67
      - 94
      - 65
 
 The TIA, DAC and VCM lines are set by the RC of the reference divider, not by
-the core. The off current is 0.04, 0.06 and 0.70 nA at ss, tt and ff.
+the core. The off current is 0.04, 0.07 and 0.72 nA at ss, tt and ff.
 ``startup`` gives start_ns of 0 at all three corners, and a 100 ns supply
 ramp at ss (scratch copy of ``startup``) brings the lines within 2% 90 ns
 after the ramp ends.
