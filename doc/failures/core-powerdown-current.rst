@@ -71,9 +71,10 @@ whose gates are at VSS, and ever more slowly as it nears the pair's
 threshold, so the current falls roughly as 1/t (the tail was at 0.56 V at
 1 us and 0.53 V at 3 us at ss). A mid-rail start is not needed for this. A
 TIA powered down from operation (scratch deck of the bias and both TIAs, EN
-falling at 300 ns) leaves its tail at 1.29 V and draws 10.1, 5.8 and 4.0 uA
-at ss in the three microsecond windows after the edge, and 1.1, 0.58 and
-0.38 uA at tt.
+falling at 300 ns) leaves its tail at 1.29 V. At ss one TIA then draws
+0.49 mA over the first 90 ns and 10.1, 5.8 and 4.0 uA over 0.5 to 1, 1 to 2
+and 2 to 3 us after the edge, and at tt 1.1, 0.58 and 0.38 uA over the same
+windows.
 
 At ff the current is steady leakage. Most of it is the RF-DAC's logic, whose
 PMOS devices are all 0.15 um long: the window drivers (1.02 uA and 0.59 uA
