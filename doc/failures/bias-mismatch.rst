@@ -46,7 +46,11 @@ device at the LNTA's current density, and the tracking is as good or better
 (section 4).
 
 The matching costs supply current. At tt the bias block draws 1.80 mA
-against 0.35 mA, of which the replica takes 1.17 mA against 0.085 mA.
+against 0.35 mA, of which the replica takes 1.17 mA against 0.085 mA. The
+TIAs draw 0.24 mA less each, because they now get their design value of
+64 uA from IB_TIAI, where the first cut delivered 70.0 uA into the real TIA
+at tt. The ``power`` bench at tt reads 45.87 mW against 44.09 mW for the
+first cut, over the 45 mW limit.
 
 4. Evidence
 -----------
