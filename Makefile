@@ -19,7 +19,7 @@ TEMP    ?=
 CODE_I  ?=
 CODE_Q  ?=
 
-.PHONY: typ corners sim test rtl check-tools unit logic layout pex model cal datasheet clean
+.PHONY: typ corners sim crossed test rtl check-tools unit logic layout pex model cal datasheet clean
 
 # ----------------------------------------------------------------------------
 # Tools
@@ -98,6 +98,10 @@ sim: rtl
 	    echo "error: bench $(BENCH) takes no code"; exit 1; fi
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) \
 	    $(if $(TEMP),--at temp=$(TEMP)) $(if $(CODE_I),--at code_i=$(CODE_I)) $(if $(CODE_Q),--at code_q=$(CODE_Q))
+
+# block benches at the crossed corners, outside the sign-off
+crossed: | check-tools
+	python3 bench/crossed.py $(BENCH_LIST)
 
 # ----------------------------------------------------------------------------
 # Later stages

@@ -29,13 +29,17 @@ Ccmpi cmp_i 0 10f
 Ccmpq cmp_q 0 10f
 
 * The run starts from the operating point with EN low, which is the state the
-* core settles to after a long power-down. Mid-rail starting values were
-* dropped, because the core then spends microseconds draining the charge they
-* leave (a TIA input pair tail, node X) and the mean of the second microsecond
-* was not the steady current. The divider's hold from mid-rail is shown by
-* blk_lo_gen. Only the comparators' output latches are set, to keep the
-* operating point off their metastable state.
+* core settles to after a long power-down, except that every dynamic node of
+* the divider starts at mid-rail, where only its reset devices can hold it.
+* Mid-rail starts of X and the TIA nodes were dropped, because the core then
+* spends microseconds draining the charge they leave, and the window read a
+* decay instead of the steady current. The comparators' output latches are
+* set, to keep the operating point off their metastable state.
 .ic v(cmp_i)=0 v(cmp_q)=0
+.ic v(xcore.xlo.q1)={vdd/2} v(xcore.xlo.q2)={vdd/2} v(xcore.xlo.q1_n)={vdd/2} v(xcore.xlo.q2_b)={vdd/2}
++ v(xcore.xlo.ff1_stage1)={vdd/2} v(xcore.xlo.ff1_stage2)={vdd/2}
++ v(xcore.xlo.ff2_stage1)={vdd/2} v(xcore.xlo.ff2_stage2)={vdd/2}
++ v(xcore.xlo.clk)={vdd/2} v(xcore.xlo.clk_b)={vdd/2}
 
 * ----------------------------------------------------------------------------
 * Supply charge meter
@@ -57,15 +61,17 @@ Cmeter charge 0 1n
 .control
 set num_threads=1
 save v(charge)
-tran 50p 400n 0 50p
+tran 50p 600n 0 50p
 rusage all
+shell sh $ROOT/bench/cpu_seconds.sh
 
-* Mean current over two halves of the window after 100 ns. Each edge falls on
-* a whole LO2X period (183, 458 and 732 periods), because LO2X moves tens of
+* Mean current over two halves of the window after 300 ns, by which the
+* divider's nodes have left mid-rail at every corner. Each edge falls on a
+* whole LO2X period (549, 824 and 1098 periods), because LO2X moves tens of
 * fC through the supply within a period.
-meas tran charge_a find v(charge) at=100.0n
-meas tran charge_b find v(charge) at=250.273n
-meas tran charge_c find v(charge) at=400.0n
+meas tran charge_a find v(charge) at=300.0n
+meas tran charge_b find v(charge) at=450.273n
+meas tran charge_c find v(charge) at=600.0n
 let idd_first_ua  = (charge_a - charge_b) * 1e-9 / 150.273e-9 * 1e6
 let idd_second_ua = (charge_b - charge_c) * 1e-9 / 149.727e-9 * 1e6
 print idd_first_ua idd_second_ua

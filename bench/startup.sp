@@ -167,6 +167,7 @@ if start_x_ns < 0
 end
 print start_x_ns
 rusage all
+shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 
 .end
