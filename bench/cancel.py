@@ -3,20 +3,23 @@
 # cancel.py    Cancellation at the search model's code, on transistors
 # ============================================================================
 
-"""Command bench of the cancel rows.
+"""Command bench of the cancel rows: one transient of the core at the corner
+and sample of the run, in three stages.
 
-Three transients of the core at the corner and sample of the run:
   1. no leakage, then a -30 dBm carrier at each phase, code zero and two probe
      codes: the TIA outputs' offset, the DAC axis vectors, a pilot code for
      each phase, and last the thresholds of the core's own two comparators
-     (the outputs forced along a slow ramp while the comparators are
-     strobed);
+     (the outputs forced along a slow ramp while the comparators are strobed);
   2. -20 dBm at each phase at its pilot code, and probe codes around the
-     first pilot: the leakage vectors and the local DAC axis vectors;
+     first pilot: the carrier's own vectors and the local DAC axis vectors;
   3. -20 dBm at each phase at the code that the search RTL found on those
-     vectors: the residual.
+     vectors, offsets and thresholds: the residual.
+
+Between the stages the transient stops and runs this script again, as
+`cancel.py pilot` and `cancel.py search`, which work out the next codes.
 """
 
+import json
 import math
 import os
 import resource
@@ -34,6 +37,52 @@ PHASES = (30, 240)
 PILOT_DBM = -30.0
 LEAK_DBM = -20.0
 PROBE_LSB = 4
+STATE = "cancel_state.json"
+
+
+def stages():
+    first = [
+        segments.Segment("offset", None, None, 0, 0),
+        segments.Segment("axis_i", None, None, PROBE_LSB, 0, coarse=True),
+        segments.Segment("axis_q", None, None, 0, PROBE_LSB, coarse=True),
+    ] + [segments.Segment(f"weak{phase}", PILOT_DBM, phase, 0, 0, coarse=True) for phase in PHASES] + [
+        segments.Segment("comparator", None, None, 0, 0, ramp=True),
+    ]
+    second = [segments.Segment(f"pilot{phase}", LEAK_DBM, phase, None, None) for phase in PHASES[:1]] + [
+        segments.Segment("probe_i", LEAK_DBM, PHASES[0], None, None),
+        segments.Segment("probe_q", LEAK_DBM, PHASES[0], None, None),
+    ] + [segments.Segment(f"pilot{phase}", LEAK_DBM, phase, None, None) for phase in PHASES[1:]]
+    third = [segments.Segment(f"found{phase}", LEAK_DBM, phase, None, None) for phase in PHASES]
+    return [first, second, third]
+
+
+def stage_results(folder, number, vdd):
+    chosen = [segment for stage in stages() for segment in stage]
+    spans = segments.boundaries(chosen)
+    start = sum(len(stage) for stage in stages()[:number])
+    stage = stages()[number]
+    return segments.results((Path(folder) / f"stage{number}.txt").read_text(), stage,
+                            spans[start:start + len(stage)], vdd)
+
+
+# baseband vectors of the state file, kept as [real, imaginary]
+VECTORS = ("offset", "thresholds", "axis_i", "axis_q") + tuple(f"leak{phase}" for phase in PHASES)
+
+
+def save_state(folder, state):
+    encoded = {key: [value.real, value.imag] if key in VECTORS else value for key, value in state.items()}
+    (Path(folder) / STATE).write_text(json.dumps(encoded, indent=1))
+
+
+def load_state(folder):
+    state = json.loads((Path(folder) / STATE).read_text())
+    return {key: complex(*value) if key in VECTORS else value for key, value in state.items()}
+
+
+def write_codes(folder, number, levels, vdd):
+    """stage<number>.raw with the codes of the next stage's segments, levels by segment name."""
+    chosen = [segments.Segment(name, None, None, level_i, level_q) for name, (level_i, level_q) in levels.items()]
+    (Path(folder) / f"stage{number}.raw").write_text(segments.raw_file(segments.open_codes(chosen, vdd)))
 
 
 def run_search(folder, leakage, offset, thresholds, axis_i, axis_q):
@@ -49,68 +98,83 @@ def run_search(folder, leakage, offset, thresholds, axis_i, axis_q):
     }
     command = ["vvp", "-n", str(model)] + [f"+{name}={value:.9e}" for name, value in arguments.items()]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
-    (folder / "search.log").write_text(done.stdout + done.stderr)
+    (Path(folder) / "search.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise measure.MeasureError(f"the search model failed; see {folder / 'search.log'}")
+        raise measure.MeasureError(f"the search model failed; see {Path(folder) / 'search.log'}")
     found = measure.read_values(done.stdout, ["model_level_i", "model_level_q", "search_ns"])
     return found["model_level_i"], found["model_level_q"], found["search_ns"]
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    bench = segments.Bench(folder, "cancel", float(os.environ["SIGNOFF_VDD"]))
+# ----------------------------------------------------------------------------
+# Steps inside the transient
+# ----------------------------------------------------------------------------
 
-    # pilot run
-    first = [
-        segments.Segment("offset", None, None, 0, 0),
-        segments.Segment("axis_i", None, None, PROBE_LSB, 0),
-        segments.Segment("axis_q", None, None, 0, PROBE_LSB),
-    ] + [segments.Segment(f"weak{phase}", PILOT_DBM, phase, 0, 0) for phase in PHASES] + [
-        segments.Segment("comparator", None, None, 0, 0, ramp=True),
-    ]
-    weak = bench.run("pilot", first)
+def pilot_step(folder, vdd):
+    weak = stage_results(folder, 0, vdd)
     offset = weak["offset"]
-    thresholds = weak["comparator"]
     axis_i = (weak["axis_i"] - offset) / PROBE_LSB
     axis_q = (weak["axis_q"] - offset) / PROBE_LSB
     scale = 10 ** ((LEAK_DBM - PILOT_DBM) / 20)
     pilots = {phase: measure.cancelling_levels(offset + scale * (weak[f"weak{phase}"] - offset), axis_i, axis_q)
               for phase in PHASES}
-
-    # leakage run
-    first_phase = PHASES[0]
-    pilot_i, pilot_q = pilots[first_phase]
+    pilot_i, pilot_q = pilots[PHASES[0]]
     step_i = -PROBE_LSB if pilot_i > 0 else PROBE_LSB
     step_q = -PROBE_LSB if pilot_q > 0 else PROBE_LSB
-    second = [segments.Segment(f"pilot{phase}", LEAK_DBM, phase, *pilots[phase]) for phase in PHASES] + [
-        segments.Segment("probe_i", LEAK_DBM, first_phase, pilot_i + step_i, pilot_q),
-        segments.Segment("probe_q", LEAK_DBM, first_phase, pilot_i, pilot_q + step_q),
-    ]
-    strong = bench.run("leakage", second)
-    axis_i = (strong["probe_i"] - strong[f"pilot{first_phase}"]) / step_i
-    axis_q = (strong["probe_q"] - strong[f"pilot{first_phase}"]) / step_q
+    levels = {f"pilot{phase}": pilots[phase] for phase in PHASES}
+    levels["probe_i"] = (pilot_i + step_i, pilot_q)
+    levels["probe_q"] = (pilot_i, pilot_q + step_q)
+    write_codes(folder, 0, levels, vdd)
+    save_state(folder, {"offset": offset, "thresholds": weak["comparator"], "step_i": step_i, "step_q": step_q,
+                        **{f"pilot{phase}": list(pilots[phase]) for phase in PHASES}})
 
-    # search and residual
-    found, leakages, search_times = {}, {}, []
+
+def search_step(folder, vdd):
+    state = load_state(folder)
+    strong = stage_results(folder, 1, vdd)
+    first = PHASES[0]
+    axis_i = (strong["probe_i"] - strong[f"pilot{first}"]) / state["step_i"]
+    axis_q = (strong["probe_q"] - strong[f"pilot{first}"]) / state["step_q"]
+    levels, search_times = {}, []
     for phase in PHASES:
-        leakages[phase] = measure.leakage_vector(strong[f"pilot{phase}"] - offset, *pilots[phase], axis_i, axis_q)
-        level_i, level_q, search_ns = run_search(folder, leakages[phase], offset, thresholds, axis_i, axis_q)
-        found[phase] = (level_i, level_q)
+        leakage = measure.leakage_vector(strong[f"pilot{phase}"] - state["offset"], *state[f"pilot{phase}"],
+                                         axis_i, axis_q)
+        level_i, level_q, search_ns = run_search(folder, leakage, state["offset"], state["thresholds"],
+                                                 axis_i, axis_q)
+        levels[f"found{phase}"] = (level_i, level_q)
+        state[f"leak{phase}"] = leakage
         search_times.append(search_ns)
-    third = [segments.Segment(f"found{phase}", LEAK_DBM, phase, *found[phase]) for phase in PHASES]
-    final = bench.run("residual", third)
+    write_codes(folder, 1, levels, vdd)
+    state.update({"axis_i": axis_i, "axis_q": axis_q, "search_ns": max(search_times),
+                  **{name: list(value) for name, value in levels.items()}})
+    save_state(folder, state)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for stale in [STATE] + [f"stage{number}.{kind}" for number in range(3) for kind in ("txt", "raw")]:
+        (folder / stale).unlink(missing_ok=True)
+    steps = [f"python3 {Path(__file__).resolve()} pilot", f"python3 {Path(__file__).resolve()} search"]
+    found = segments.run(folder, "cancel", stages(), steps, vdd)
+    state = load_state(folder)
+    axis_i, axis_q = state["axis_i"], state["axis_q"]
 
     for phase in PHASES:
-        leakage, residual = leakages[phase], final[f"found{phase}"]
-        print(f"pilot_p{phase}_i = {pilots[phase][0]}")
-        print(f"pilot_p{phase}_q = {pilots[phase][1]}")
-        print(f"code_p{phase}_i = {found[phase][0]}")
-        print(f"code_p{phase}_q = {found[phase][1]}")
+        leakage, residual = state[f"leak{phase}"], found[f"found{phase}"]
+        print(f"pilot_p{phase}_i = {state[f'pilot{phase}'][0]}")
+        print(f"pilot_p{phase}_q = {state[f'pilot{phase}'][1]}")
+        print(f"code_p{phase}_i = {state[f'found{phase}'][0]}")
+        print(f"code_p{phase}_q = {state[f'found{phase}'][1]}")
         print(f"leak_p{phase}_mv = {1e3 * abs(leakage):.4f}")
         print(f"leak_p{phase}_deg = {math.degrees(math.atan2(leakage.imag, leakage.real)):.3f}")
         print(f"residual_p{phase}_mv = {1e3 * abs(residual):.4f}")
         print(f"span_p{phase}_lsb = {measure.span_lsb(leakage, axis_i, axis_q):.3f}")
         print(f"cancellation_p{phase}_db = {measure.cancellation_db(leakage, residual):.4f}")
+    offset, thresholds = state["offset"], state["thresholds"]
     print(f"offset_i_mv = {1e3 * offset.real:.4f}")
     print(f"offset_q_mv = {1e3 * offset.imag:.4f}")
     print(f"threshold_i_mv = {1e3 * thresholds.real:.4f}")
@@ -118,14 +182,20 @@ def main():
     print(f"lsb_i_mv = {1e3 * abs(axis_i):.4f}")
     print(f"lsb_q_mv = {1e3 * abs(axis_q):.4f}")
     print(f"axis_skew_deg = {math.degrees(math.atan2((axis_q / axis_i).imag, (axis_q / axis_i).real)):.3f}")
-    print(f"search_ns = {max(search_times):.3f}")
+    print(f"search_ns = {state['search_ns']:.3f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
+    steps = {"pilot": pilot_step, "search": search_step}
     try:
-        main()
-    except (measure.MeasureError, segments.SimulationError) as error:
+        if len(sys.argv) > 1:
+            if sys.argv[1] not in steps:
+                raise measure.MeasureError(f"unknown step {sys.argv[1]!r}")
+            steps[sys.argv[1]](Path.cwd(), float(os.environ["SIGNOFF_VDD"]))
+        else:
+            main()
+    except (measure.MeasureError, segments.SimulationError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
