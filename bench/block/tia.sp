@@ -96,6 +96,7 @@ let omega = 2*pi*frequency
 let itia = 0.5 - (v(inp)-v(mid))/300 - j(omega*2p)*v(inp)
 let zin = v(inp)/itia
 meas ac zt_ohm find vm(vod) at=1e6
+set zt_small = "$&zt_ohm"
 meas ac aol_db find vdb(aol) at=1e6
 * gain-bandwidth from the gain at 1 MHz, on the -20 dB/decade slope
 meas ac aol_mag find vm(aol) at=1e6
@@ -128,5 +129,11 @@ let error = abs(vod - vod_final)
 meas tran t_settle when error=0.01 fall=last
 let recov_ns = (t_settle-451n)*1e9
 print recov_ns
+* a residual of 20 uA, about two search steps, against the small-signal gain,
+* taken from the idle output so that the offset drops out
+meas tran vod_zero avg vod from=100n to=150n
+let residual_zt_ohm = -(vod_final - vod_zero)/20u
+let residual_err_pct = (residual_zt_ohm/$zt_small - 1)*100
+print residual_zt_ohm residual_err_pct
 .endc
 .end

@@ -9,38 +9,63 @@ TIAs wake latched with their outputs at ground
 ----------
 
 When EN rises on a powered-down core, the four TIA outputs settle near
-ground and stay there: 6.2 mV at tt, 4.6 mV at ss and 8.0 mV at ff, while
-VCM settles at 0.49, 0.47 and 0.52 V (``wakeup`` bench of the sign-off run,
-schematic, means over the last 64 LO cycles of 720 ns). The bias currents and
-VCM settle within 232 ns at every corner, so the wake-up time alone looked
-met until the output levels were checked. In the ``system`` bench the same
-state leaves the differential outputs within 2 mV of zero at every strobe
-of the search (a 1 us run of that bench at tt with the outputs saved), so
-the comparators decide on their own offsets and the search runs to full
-scale.
-
-The benches that start from the operating point with EN high (``cancel``,
-``gain``, ``noise``, ``s11``, ``power``, ``oppoint``) find the TIAs at their
-working point, with outputs near 0.5 V.
+ground and stay there for about 2 us: 6.2 mV at tt, 4.6 mV at ss and 8.0 mV
+at ff, while VCM settles at 0.49, 0.47 and 0.52 V (``wakeup`` bench of the
+sign-off run, schematic, means over the last 64 LO cycles of 720 ns). In the
+``system`` bench the same state leaves the differential outputs within 2 mV
+of zero at every strobe of the search, so the comparators decide on their own
+offsets and the search runs to full scale. With the real bias block and the
+mixer's capacitances on one TIA, the load gates (``nbias``) reached 0.35 V at
+300 ns and 1.0 V at 1.5 us, and the inputs fell to -0.26 V before they
+recovered through RF (scratch transient of the first cut, tt, schematic).
 
 2. Cause
 --------
 
-Not proven yet. The TIA has a second stable state with both outputs at
-ground, which the first cut met as a latched operating point at ss (see the
-note on the TIA's latched core), and the release devices that were widened
-then act at the operating point, not during a wake-up from power-down, where
-the outputs start at ground.
+The TIA is not latched, it wakes slowly. The load gates hold about 40 pF and
+were fed by 16 uA, so until they rose the loads sank less than the pair
+delivered, the first stage sat near the tail and both outputs near ground.
+Once the load gates arrived, the inputs, which carry about 85 pF of pair gate,
+input capacitor and the mixer's coupling capacitor, had to follow the outputs
+through RF. Their reference diode alone settles the load gates in about 700 ns,
+and an error there moves the output common mode by about 2 mV per mV (see the
+note on the load gate precharge).
 
 3. Fix
 ------
 
-None yet. The ``wakeup`` bench now prints no wake-up time when a TIA output
-settles more than 150 mV from VCM, so the row stays open instead of passing
-on the wrong state.
+The TIA wakes through a sequence of its own, timed by kit resistors, MIM
+capacitors and gates, and by a detector on the load gates:
+
+- an IB pull-down brings the mirror gates to half their working density before
+  the bias block's current arrives, and stops there;
+- a follower of the load reference drives the load gates, with 0.5 mA of
+  boost during the wake that fades over about 50 ns;
+- while the load gates settle, the output devices run as diodes and the
+  common-mode loop is held at balance, so the first stage stays at its working
+  level;
+- the inputs sit on a local 150 ohm divider at the VCM ratio, then follow the
+  outputs across the feedback for about 20 ns before they are released;
+- settle ends once a copy of the load reference conducts at about 92% of its
+  density, but not before about 45 ns, so a late bias current cannot end it
+  early.
+
+The follower stays on at 28 uA after the wake, so the load gates keep up with
+IB within about 100 ns.
 
 4. Evidence
 -----------
 
-``wakeup`` and ``system`` rows of the sign-off run of ``make test``; both
-stand in ``signoff/pending``.
+``blk_tia_wake`` (real bias block, both TIAs, the mixer's coupling capacitor,
+schematic) gives the following times from EN.
+
+======  ==============  ===============  ===========  =================
+Corner  bias lines, 2%  outputs, 10 mV   inputs, 10 mV  power-down (uA)
+======  ==============  ===============  ===========  =================
+tt      104 ns          129 ns           168 ns       0.0002
+ss      122 ns          154 ns           168 ns       0.004
+ff      133 ns          118 ns           179 ns       0.005
+======  ==============  ===============  ===========  =================
+
+Over 5 mismatch samples at tt the bias lines settle within 101 to 130 ns and
+the outputs within 128 to 135 ns.
