@@ -38,34 +38,36 @@ The TIA wakes through a sequence of its own, timed by kit resistors, MIM
 capacitors and gates, and by a detector on the load gates:
 
 - an IB pull-down brings the mirror gates to half their working density before
-  the bias block's current arrives, and stops there;
+  the bias block's current arrives, and stops there
 - a follower of the load reference drives the load gates, with 0.5 mA of
-  boost during the wake that fades over about 50 ns;
+  boost during the wake that fades over about 50 ns
 - while the load gates settle, the output devices run as diodes and the
   common-mode loop is held at balance, so the first stage stays at its working
-  level;
+  level
 - the inputs sit on a local 150 ohm divider at the VCM ratio, then follow the
-  outputs across the feedback for about 20 ns before they are released;
+  outputs across the feedback for about 20 ns before they are released
 - settle ends once a copy of the load reference conducts at about 92% of its
   density, but not before about 45 ns, so a late bias current cannot end it
-  early.
+  early
 
 The follower stays on at 28 uA after the wake, so the load gates keep up with
-IB within about 100 ns.
+IB within about 100 ns. The two TIAs draw 0.25 mW more than before at tt.
 
 4. Evidence
 -----------
 
 ``blk_tia_wake`` (real bias block, both TIAs, the mixer's coupling capacitor,
-schematic) gives the following times from EN.
+schematic) gives the following times from EN and the power-down current of
+one TIA.
 
-======  ==============  ===============  ===========  =================
-Corner  bias lines, 2%  outputs, 10 mV   inputs, 10 mV  power-down (uA)
-======  ==============  ===============  ===========  =================
-tt      104 ns          129 ns           168 ns       0.0002
-ss      122 ns          154 ns           168 ns       0.004
-ff      133 ns          118 ns           179 ns       0.005
-======  ==============  ===============  ===========  =================
+======  ==========  ============  ===========  ==========
+Corner  wake_bias   wake_out      wake_in      pd_current
+======  ==========  ============  ===========  ==========
+tt      105 ns      129 ns        169 ns       0.0002 uA
+ss      122 ns      154 ns        169 ns       0.004 uA
+ff      133 ns      118 ns        179 ns       0.005 uA
+======  ==========  ============  ===========  ==========
 
 Over 5 mismatch samples at tt the bias lines settle within 101 to 130 ns and
-the outputs within 128 to 135 ns.
+the outputs within 128 to 135 ns. In the whole core the ``wakeup`` bench gives
+278 ns at tt, with the TIA bias within 2% at 90 ns.
