@@ -69,5 +69,12 @@ ff      133 ns      118 ns        179 ns       0.005 uA
 ======  ==========  ============  ===========  ==========
 
 Over 5 mismatch samples at tt the bias lines settle within 101 to 130 ns and
-the outputs within 128 to 135 ns. In the whole core the ``wakeup`` bench gives
-278 ns at tt, with the TIA bias within 2% at 90 ns.
+the outputs within 128 to 135 ns.
+
+In the whole core the ``wakeup`` bench gives 278 ns at tt and 434 ns at ss,
+with the TIA bias within 2% at 90 and 94 ns (schematic). The outputs settle
+late there because X is not yet at its level when the TIA's wake ends. At ss
+X falls from 1.12 V at 50 ns to 0.04 V at 140 ns and rises to 0.85 V by
+250 ns, and through the 44 pF coupling capacitor it lifts the TIA inputs to
+0.65 V, from where they return through RF (a copy of the ``wakeup`` run at ss
+with X, Y and the inputs saved).
