@@ -8,7 +8,8 @@
 * Enable
 * ----------------------------------------------------------------------------
 
-* minimum inverters, logic only
+* enable inverters, 0.5 um PMOS, which leak 3 pA at ff and 85 C against 44 nA
+* at 0.15 um
 XENP  enb     EN      VDD     VDD     sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XENN  enb     EN      VSS     VSS     sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XELP  en_late enb     VDD     VDD     sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -175,7 +176,8 @@ XCP   ctl     ctl     vdd_sw  vdd_sw  sky130_fd_pr__pfet_01v8_lvt w=57.6 l=1    
 * inputs on a local divider at the VCM ratio until about 30 ns after settle.
 * Follow then ties the inputs to the outputs across the feedback for about
 * 20 ns, so they end at the output common mode that the loop sets. Wake spans
-* all three.
+* all three. Its gates use 0.5 um PMOS for leakage and are sized for edges of
+* about 1 ns.
 
 * earliest end of settle, about 45 ns, after the bias block's current arrives
 XRT0  en_late arm_ramp VSS    sky130_fd_pr__res_high_po w=0.35 l=70
