@@ -34,6 +34,11 @@ xcore vdd 0 rfin lo2x en ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0
 Ccmpi cmp_i 0 10f
 Ccmpq cmp_q 0 10f
 
+* Without strobes the comparators' output latches can sit at their
+* metastable point in the operating point and draw tens of uA, which no
+* chip does, so they start decided.
+.ic v(cmp_i)=0 v(cmp_q)=0
+
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------

@@ -220,7 +220,10 @@ let cm_db = db(cm_loop)
 let cm_deg = 180/pi*cph(cm_loop)
 meas ac cmfb_fc_hz when cm_db=0
 meas ac cmfb_phase find cm_deg when cm_db=0
-let cmfb_pm_deg = 180 - abs(cmfb_phase)
+* The phase is wrapped into -180..180 first, so a loop whose phase starts just
+* past -180 degrees and unwraps to +180 still reads its true margin.
+let cmfb_wrapped = cmfb_phase - 360 * floor((cmfb_phase + 180) / 360)
+let cmfb_pm_deg = 180 - abs(cmfb_wrapped)
 let cmfb_fc_mhz = cmfb_fc_hz/1e6
 print cmfb_pm_deg cmfb_fc_mhz
 meas ac cmfb_loop_dc_db find cm_db at=1e4
