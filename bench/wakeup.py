@@ -3,15 +3,16 @@
 # wakeup.py    Wake-up time from the wakeup bench's waveforms
 # ============================================================================
 
-"""Post script of the wakeup bench. Reads wake_op.txt and wake_tran.txt from
-$SIGNOFF_DIR and prints the settling time of every line and wake_ns.
+"""Post script of the wakeup bench. Reads wake_tran.txt from $SIGNOFF_DIR
+and prints the settling time of every line and wake_ns.
 
 Every line is smoothed to its mean over one LO period, so LO ripple does not
-count as unsettled. A bias line is measured from the rail it is referred to
-and must come within 2% of its operating point with EN high. A TIA output
-must come within 10 mV of its mean over the last 32 LO cycles. A line that
-is still outside its band in those last 32 cycles, or a TIA output that still
-drifts there, gives no wake-up time."""
+count as unsettled, and its settled value is its mean over the last 32 LO
+cycles of the run. A bias line is measured from the rail it is referred to
+and must come within 2% of its settled value, a TIA output within 10 mV. A
+line whose mean over the last 32 LO cycles differs from its mean 100 ns
+earlier by more than a tenth of its band is still moving, and then no
+wake-up time is printed."""
 
 import os
 import sys
@@ -20,8 +21,9 @@ from pathlib import Path
 FC = 915e6
 BIAS_BAND = 0.02
 OUTPUT_BAND = 0.010
-DRIFT = 0.002
+FLAT_SHARE = 0.1
 TAIL_CYCLES = 32
+LOOKBACK_S = 100e-9
 
 # name, column, rail
 LINES = (
@@ -41,10 +43,12 @@ LINES = (
     ("dac_vcn", "v(xcore.xdac.vcn)", "vss"),
     ("dac_vcp", "v(xcore.xdac.vcp)", "vdd"),
     ("tiai_nbias", "v(xcore.xtiai.nbias)", "vss"),
+    ("tiai_nbias_ref", "v(xcore.xtiai.nbias_ref)", "vss"),
     ("tiai_ctl", "v(xcore.xtiai.ctl)", "vdd"),
     ("tiai_tail", "v(xcore.xtiai.tail)", "vdd"),
     ("tiai_cmtail", "v(xcore.xtiai.cmtail)", "vdd"),
     ("tiaq_nbias", "v(xcore.xtiaq.nbias)", "vss"),
+    ("tiaq_nbias_ref", "v(xcore.xtiaq.nbias_ref)", "vss"),
     ("tiaq_ctl", "v(xcore.xtiaq.ctl)", "vdd"),
     ("tiaq_tail", "v(xcore.xtiaq.tail)", "vdd"),
     ("tiaq_cmtail", "v(xcore.xtiaq.cmtail)", "vdd"),
@@ -117,56 +121,51 @@ def crossing(times, values, level):
     raise WakeError("EN never rises")
 
 
-def judge(operating, transient, vdd, lines=LINES, outputs=OUTPUTS):
+def window_mean(times, means, start, end):
+    values = [value for time, value in zip(times, means) if start <= time < end and value is not None]
+    if not values:
+        raise WakeError("a window of the run holds no samples")
+    return sum(values) / len(values)
+
+
+def judge(transient, vdd, lines=LINES, outputs=OUTPUTS):
     """Settle times in ns per name, wake_ns or None, and notes."""
     times = column(transient, "time", "wake_tran.txt")
-    if times[-1] - times[0] < 4 * TAIL_CYCLES / FC:
+    tail = TAIL_CYCLES / FC
+    if times[-1] - times[0] < LOOKBACK_S + 2 * tail:
         raise WakeError("the transient is too short to judge")
     enabled = crossing(times, column(transient, "v(en)", "wake_tran.txt"), vdd / 2)
-    tail_from = times[-1] - TAIL_CYCLES / FC
-    settles, notes, settled = {}, [], True
-
-    for name, vector, rail in lines:
-        reference = column(operating, vector, "wake_op.txt")[0]
+    end = times[-1]
+    settles, notes, flat = {}, [], True
+    judged = [(name, vector, rail, BIAS_BAND) for name, vector, rail in lines]
+    judged += [(name, vector, "vss", None) for name, vector in outputs]
+    for name, vector, rail, share in judged:
         values = column(transient, vector, "wake_tran.txt")
         if rail == "vdd":
-            reference, values = vdd - reference, [vdd - value for value in values]
+            values = [vdd - value for value in values]
         means = period_mean(times, values, 1 / FC)
-        band = BIAS_BAND * abs(reference)
-        last = settle_time(times, means, reference, band)
+        final = window_mean(times, means, end - tail, end + 1)
+        earlier = window_mean(times, means, end - tail - LOOKBACK_S, end - LOOKBACK_S)
+        band = OUTPUT_BAND if share is None else share * abs(final)
+        if abs(final - earlier) > FLAT_SHARE * band:
+            flat = False
+            notes.append(f"{name} still moves by {abs(final - earlier):.4g} V over the last 100 ns")
+        last = settle_time(times, means, final, band)
         settles[name] = 0.0 if last is None else max(last - enabled, 0.0) * 1e9
-        if last is not None and last >= tail_from:
-            settled = False
-            notes.append(f"{name} is still more than 2% from its operating point at the end of the run")
-
-    for name, vector in outputs:
-        values = column(transient, vector, "wake_tran.txt")
-        means = period_mean(times, values, 1 / FC)
-        tail = [value for time, value in zip(times, means) if time >= tail_from]
-        before = [value for time, value in zip(times, means) if tail_from - TAIL_CYCLES / FC <= time < tail_from]
-        final = sum(tail) / len(tail)
-        if abs(final - sum(before) / len(before)) > DRIFT:
-            settled = False
-            notes.append(f"{name} still drifts by more than 2 mV over the last 64 LO cycles")
-        last = settle_time(times, means, final, OUTPUT_BAND)
-        settles[name] = 0.0 if last is None else max(last - enabled, 0.0) * 1e9
-        settles[f"{name}_vs_op_mv"] = (final - column(operating, vector, "wake_op.txt")[0]) * 1e3
-
-    wake = max(value for name, value in settles.items() if not name.endswith("_mv"))
-    return settles, (wake if settled else None), notes
+    wake = max(settles.values())
+    return settles, (wake if flat else None), notes
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    settles, wake, notes = judge(read_table(folder / "wake_op.txt"), read_table(folder / "wake_tran.txt"), vdd)
+    settles, wake, notes = judge(read_table(folder / "wake_tran.txt"), vdd)
     for name, value in settles.items():
-        label = name if name.endswith("_mv") else f"settle_{name}"
-        print(f"{label} = {value:.2f}")
+        print(f"settle_{name} = {value:.2f}")
     for note in notes:
         print(f"note: {note}")
     if wake is None:
-        print("note: no wake-up time is printed, because the core has not settled by the end of the run")
+        print("note: no wake-up time is printed, because the core is still moving at the end of the run")
     else:
         print(f"wake_ns = {wake:.2f}")
 

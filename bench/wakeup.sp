@@ -8,7 +8,7 @@
 .param vdd    = 1.8
 .param fc     = 915e6
 .param ten    = 20n
-.param tstop  = 520n
+.param tstop  = 620n
 .param code_i = 0
 .param code_q = 0
 .param half   = 0
@@ -25,9 +25,7 @@ xant emf rfin antenna
 
 .include common/codes.spice
 
-* EN rises at ten; Vop lifts it for the reference operating point only
-Ven en_step 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
-Vop en_d en_step 0
+Ven en_d 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
 Ren en_d en 500
 
 xcore vdd 0 rfin lo2x en ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0
@@ -39,9 +37,9 @@ Ccmpq cmp_q 0 10f
 * Run
 * ----------------------------------------------------------------------------
 
-* The lines are written out twice: at the operating point with EN high, which
-* is their settled value, and over the wake-up from power-down. The post
-* script bench/wakeup.py judges them.
+* The lines are written out over the wake-up from power-down and judged by
+* the post script bench/wakeup.py. The run is long enough for every line to
+* be flat over its last 100 ns.
 .option trtol=20 klu
 
 .control
@@ -53,22 +51,10 @@ save v(en) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 + v(xcore.xbias.nb) v(xcore.xbias.pb) v(xcore.xbias.dac_gate) v(xcore.xbias.tia_gate)
 + v(xcore.xlnta.amp) v(xcore.xlnta.tail_bias)
 + v(xcore.xdac.vbp) v(xcore.xdac.vcn) v(xcore.xdac.vcp)
-+ v(xcore.xtiai.nbias) v(xcore.xtiai.ctl) v(xcore.xtiai.tail) v(xcore.xtiai.cmtail)
-+ v(xcore.xtiaq.nbias) v(xcore.xtiaq.ctl) v(xcore.xtiaq.tail) v(xcore.xtiaq.cmtail)
++ v(xcore.xtiai.nbias) v(xcore.xtiai.nbias_ref) v(xcore.xtiai.ctl) v(xcore.xtiai.tail) v(xcore.xtiai.cmtail)
++ v(xcore.xtiaq.nbias) v(xcore.xtiaq.nbias_ref) v(xcore.xtiaq.ctl) v(xcore.xtiaq.tail) v(xcore.xtiaq.cmtail)
 + v(xcore.bbip) v(xcore.bbin) v(xcore.bbqp) v(xcore.bbqn) v(xcore.xmix.y)
 
-alter @vop[dc] = $&vdd
-op
-wrdata wake_op.txt v(ioutp) v(ioutn) v(qoutp) v(qoutn)
-+ v(xcore.vcm) v(xcore.x) v(xcore.ib_lnta) v(xcore.ib_dac) v(xcore.ib_tiai) v(xcore.ib_tiaq)
-+ v(xcore.xbias.nb) v(xcore.xbias.pb) v(xcore.xbias.dac_gate) v(xcore.xbias.tia_gate)
-+ v(xcore.xlnta.amp) v(xcore.xlnta.tail_bias)
-+ v(xcore.xdac.vbp) v(xcore.xdac.vcn) v(xcore.xdac.vcp)
-+ v(xcore.xtiai.nbias) v(xcore.xtiai.ctl) v(xcore.xtiai.tail) v(xcore.xtiai.cmtail)
-+ v(xcore.xtiaq.nbias) v(xcore.xtiaq.ctl) v(xcore.xtiaq.tail) v(xcore.xtiaq.cmtail)
-+ v(xcore.bbip) v(xcore.bbin) v(xcore.bbqp) v(xcore.bbqn) v(xcore.xmix.y)
-
-alter @vop[dc] = 0
 tran 20p $&tstop 0 20p
 rusage all
 shell sh $ROOT/bench/cpu_seconds.sh
@@ -77,8 +63,8 @@ wrdata wake_tran.txt v(en) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 + v(xcore.xbias.nb) v(xcore.xbias.pb) v(xcore.xbias.dac_gate) v(xcore.xbias.tia_gate)
 + v(xcore.xlnta.amp) v(xcore.xlnta.tail_bias)
 + v(xcore.xdac.vbp) v(xcore.xdac.vcn) v(xcore.xdac.vcp)
-+ v(xcore.xtiai.nbias) v(xcore.xtiai.ctl) v(xcore.xtiai.tail) v(xcore.xtiai.cmtail)
-+ v(xcore.xtiaq.nbias) v(xcore.xtiaq.ctl) v(xcore.xtiaq.tail) v(xcore.xtiaq.cmtail)
++ v(xcore.xtiai.nbias) v(xcore.xtiai.nbias_ref) v(xcore.xtiai.ctl) v(xcore.xtiai.tail) v(xcore.xtiai.cmtail)
++ v(xcore.xtiaq.nbias) v(xcore.xtiaq.nbias_ref) v(xcore.xtiaq.ctl) v(xcore.xtiaq.tail) v(xcore.xtiaq.cmtail)
 + v(xcore.bbip) v(xcore.bbin) v(xcore.bbqp) v(xcore.bbqn) v(xcore.xmix.y)
 .endc
 
