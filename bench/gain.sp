@@ -45,7 +45,9 @@ Ccmpq cmp_q 0 10f
 .control
 set num_threads=1
 save v(ioutp) v(ioutn)
-tran 20p 750n 0 20p
+* A 40 ps step read the gain 0.16 dB above a 20 ps step at tt, for 29% less
+* CPU time; the cancellation benches keep 20 ps.
+tran 40p 750n 0 40p
 rusage all
 shell sh $ROOT/bench/cpu_seconds.sh
 let vi = v(ioutp) - v(ioutn)

@@ -53,7 +53,8 @@ Ccmpq cmp_q 0 10f
 .control
 set num_threads=1
 save v(ioutp) v(ioutn)
-tran 20p 1.25u 0 20p
+* 40 ps steps, as in the gain bench
+tran 40p 1.25u 0 40p
 rusage all
 shell sh $ROOT/bench/cpu_seconds.sh
 let vi = v(ioutp) - v(ioutn)

@@ -48,7 +48,8 @@ save v(emf) v(xant.port)
 foreach band 860e6 915e6 960e6
   alterparam flo = $band
   reset
-  tran 20p 300n 0 20p
+  * 40 ps steps, as in the gain bench; S11 needs no baseband accuracy
+  tran 40p 300n 0 40p
   let ftest = $band + 5e6
   let vport = v(xant.port)
   let iport = (v(emf) - v(xant.port)) / 50

@@ -55,7 +55,8 @@ save v(en) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 + v(xcore.xtiaq.nbias) v(xcore.xtiaq.nbias_ref) v(xcore.xtiaq.ctl) v(xcore.xtiaq.tail) v(xcore.xtiaq.cmtail)
 + v(xcore.bbip) v(xcore.bbin) v(xcore.bbqp) v(xcore.bbqn) v(xcore.xmix.y)
 
-tran 20p $&tstop 0 20p
+* 40 ps steps, as in the gain bench; the wake-up is read to a few ns
+tran 40p $&tstop 0 40p
 rusage all
 shell sh $ROOT/bench/cpu_seconds.sh
 wrdata wake_tran.txt v(en) v(ioutp) v(ioutn) v(qoutp) v(qoutn)

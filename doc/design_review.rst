@@ -11,7 +11,8 @@ Kowtap design review of the plan
 
 The plan was reviewed before any circuit existed, by reviewers who had the
 specification and the plan only. Each finding below was shown with a worked
-case. A second reading of the plan later added findings 12 to 14. The table
+case. A second reading of the plan later added findings 12 to 14, and a
+review of the first cut findings 15 to 24. The table
 gives each failing case, its severity, the fix taken into the design and the
 test or run that covers it. A run named "later stage" is not built yet and
 stands in ``signoff/pending``.
@@ -126,10 +127,85 @@ stands in ``signoff/pending``.
      - The mismatch rows give the search nominal comparators, so a chip
        with 60 mV of comparator offset passes sign-off at 24.2 dB.
      - serious
-     - The comparator offsets of each mismatch sample, measured on the
-       core's own comparators, are to be given to the model's search.
-     - Not built yet. The ``cancel`` bench gives the search zero offset;
-       the case stands in ``signoff/pending``.
+     - The ``cancel`` bench forces the core's own TIA outputs along a slow
+       ramp through zero while both comparators are strobed, in every
+       corner and sample, and gives their thresholds and the TIA outputs'
+       offset to the model's search.
+     - ``cancel`` rows (``threshold_i_mv``, ``threshold_q_mv``,
+       ``offset_i_mv``, ``offset_q_mv``), and ``tests/test_measure.py``.
+   * - 15
+     - The TIAs wake slowly from power-down: the first-stage load line
+       holds 40 pF fed with 16 uA, and the inputs recover through RF, so
+       the first strobes of the search read dead outputs.
+     - serious
+     - The TIA has its own wake sequence: a boosted follower drives the
+       load gates, the first stage is held at its working level and the
+       inputs at the common mode until the load gates reach their
+       reference, and CF is halved.
+     - ``blk_tia_wake`` at every corner, the ``wakeup`` row, and the
+       ``system`` bench's first strobe.
+   * - 16
+     - The RF-DAC compresses at ss, so the carrier spans about 70 LSB
+       against a reach of 63.5.
+     - serious
+     - See section 4.
+     - ``blk_rfdac`` at every corner, and the span printed by ``cancel``.
+   * - 17
+     - The RF-DAC's axes are 64 to 95 degrees apart.
+     - serious
+     - See section 4.
+     - ``axis_skew_deg`` of ``cancel`` and ``blk_rfdac`` at every corner.
+   * - 18
+     - Minimum-size references put the LNTA current at the mercy of
+       mismatch (28% sigma).
+     - serious
+     - Long beta-multiplier devices in strong inversion, a replica of
+       eight whole fingers of the LNTA's NMOS device, and larger DAC
+       reference devices.
+     - ``blk_bias`` over fixed-seed samples, and the ``cancel`` mismatch
+       rows with the span of each sample.
+   * - 19
+     - Power-down current of 9.8 uA at ss and 6.8 uA at ff.
+     - serious
+     - At ss the bench read a decay from its own mid-rail start; at ff the
+       RF-DAC's 0.15 um logic PMOS and the TIAs' switches leak. See
+       section 4.
+     - ``pd_current`` row at every corner.
+   * - 20
+     - TIA overload recovery of 114 ns against one search step.
+     - moderate
+     - CF halved to 2.05 pF and a clamp from each input to the opposite
+       output that keeps the loop closed in overload.
+     - ``blk_tia`` (``recov_ns``) at every corner, and the ``system``
+       bench's outputs at each strobe.
+   * - 21
+     - Active power of 44.1 mW leaves no margin.
+     - moderate
+     - A per-block power table at tt (section 4).
+     - ``power`` row and the ``power_blocks`` bench.
+   * - 22
+     - The sign-off run costs four times its CPU budget.
+     - serious
+     - CPU time from the kernel, one run a core, one transient for the
+       cancel bench, shorter segments. See section 3.
+     - The CPU table in the CI log.
+   * - 23
+     - Every bench but three starts from the operating point, so none
+       could show finding 15, and the system bench was read for its first
+       microsecond only.
+     - serious
+     - The ``system`` bench prints the outputs and the code at every
+       strobe and writes the search for a plot; the ``wakeup`` bench
+       watches every bias line of every block until each is flat.
+     - ``system`` and ``wakeup`` at every corner, and the plot of the
+       search at tt.
+   * - 24
+     - The first decision of the search has no margin over the wake-up.
+     - serious
+     - The ``system`` bench prints no cancellation figure when its first
+       strobe disagrees in sign with the carrier it extracts after DONE.
+     - ``system`` at every corner (``first_agrees``), and ``wakeup`` at
+       ss against 350 ns.
 
 2. Runs of this stage
 =====================
