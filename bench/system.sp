@@ -11,7 +11,7 @@
 .param phase    = 30
 .param emf_amp  = {sqrt(0.4 * pow(10, p_dbm / 10))}
 .param tclk     = 31.25n
-.param tstop    = 1.98u
+.param tstop    = 1.87u
 .csparam vdd = {vdd}
 .csparam fc = {fc}
 .csparam tclk = {tclk}
@@ -116,9 +116,9 @@ meas tran t_done when v(done) = $&vdd/2 rise=1
 let done_ns = (t_done - t_en) * 1e9
 print done_ns
 
-* residual at the found code: settle two cycles, average 32 LO cycles
+* residual at the found code: settle two cycles, average 16 LO cycles
 let settle = 2 * tclk
-let window = 32 / fc
+let window = 16 / fc
 let from0 = t_done + settle
 let to0 = from0 + window
 let mid0 = from0 + window / 2
@@ -127,8 +127,8 @@ meas tran res_q avg vq from=$&from0 to=$&to0
 meas tran found_i find level_i at=$&mid0
 meas tran found_q find level_q at=$&mid0
 
-* probe codes four LSB towards zero on each axis in turn, four cycles each
-let seg = 4 * tclk
+* probe codes four LSB towards zero on each axis in turn, three cycles each
+let seg = 3 * tclk
 let from1 = t_done + seg + settle
 let to1 = from1 + window
 let mid1 = from1 + window / 2

@@ -4,17 +4,17 @@
 
 `timescale 1ns / 1ps
 
-// The search runs untouched until DONE. Four cycles later the bench takes
+// The search runs untouched until DONE. Three cycles later the bench takes
 // the manual inputs and applies two probe codes, four LSB from the found
-// level on each axis in turn, four cycles each, so the deck can measure the
+// level on each axis in turn, three cycles each, so the deck can measure the
 // DAC axis vectors at the found code. Then it applies the found code again.
 module system_probe (
     input  logic [4:0]  inputs,
     output logic [17:0] outputs
 );
 
-    localparam int START    = 4;
-    localparam int SEGMENT  = 4;
+    localparam int START    = 3;
+    localparam int SEGMENT  = 3;
     localparam int SEGMENTS = 2;
     localparam int STEP_HALF_LSB = 8;
 
