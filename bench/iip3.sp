@@ -26,8 +26,8 @@ Rlo2x lo2x_d lo2x 50
 
 * carrier and the two tones in series behind the 50 ohm source
 Vcar emf emf1 sin(0 {carrier} {fc} 0 0 {phase})
-Vone emf1 emf2 sin(0 {tone} 916e6 0 0 0)
-Vtwo emf2 0 sin(0 {tone} 918e6 0 0 0)
+Vone emf1 emf2 sin(0 {tone} 917e6 0 0 0)
+Vtwo emf2 0 sin(0 {tone} 919e6 0 0 0)
 xant emf rfin antenna
 
 .include common/codes.spice
@@ -43,10 +43,11 @@ Ccmpq cmp_q 0 10f
 * Run and figures
 * ----------------------------------------------------------------------------
 
-* Tones at 916 and 918 MHz land at 1 and 3 MHz, the upper IM3 at 920 MHz at
-* 5 MHz. One microsecond after settling holds whole periods of all three.
-* The IM3 is referred to the input with the gain at 3 MHz, about 0.3 dB
-* optimistic for the TIA roll-off between 3 and 5 MHz.
+* Tones at 917 and 919 MHz land at 2 and 4 MHz, the upper IM3 at 921 MHz at
+* 6 MHz. Half a microsecond after settling holds whole periods of all three,
+* half the window that tones 1 MHz closer to the carrier would need. The IM3
+* is referred to the input with the gain at 4 MHz, a little optimistic for
+* the TIA roll-off between 4 and 6 MHz.
 * KLU solves the same matrix as the default solver, about 30% faster here
 .option trtol=20 klu
 
@@ -54,27 +55,27 @@ Ccmpq cmp_q 0 10f
 set num_threads=1
 save v(ioutp) v(ioutn)
 * 40 ps steps, as in the gain bench
-tran 40p 1.25u 0 40p
+tran 40p 750n 0 40p
 rusage all
 shell sh $ROOT/bench/cpu_seconds.sh
 let vi = v(ioutp) - v(ioutn)
-let c1 = vi * cos(2 * pi * 1e6 * time)
-let s1 = vi * sin(2 * pi * 1e6 * time)
-let c3 = vi * cos(2 * pi * 3e6 * time)
-let s3 = vi * sin(2 * pi * 3e6 * time)
-let c5 = vi * cos(2 * pi * 5e6 * time)
-let s5 = vi * sin(2 * pi * 5e6 * time)
-meas tran sc1 integ c1 from=250n to=1250n
-meas tran ss1 integ s1 from=250n to=1250n
-meas tran sc3 integ c3 from=250n to=1250n
-meas tran ss3 integ s3 from=250n to=1250n
-meas tran sc5 integ c5 from=250n to=1250n
-meas tran ss5 integ s5 from=250n to=1250n
-let out_1mhz_v = 2 * sqrt(sc1 ^ 2 + ss1 ^ 2) / 1u
-let out_3mhz_v = 2 * sqrt(sc3 ^ 2 + ss3 ^ 2) / 1u
-let out_5mhz_v = 2 * sqrt(sc5 ^ 2 + ss5 ^ 2) / 1u
-let iip3_dbm = tone_dbm + 10 * log10(out_3mhz_v / out_5mhz_v)
-print out_1mhz_v out_3mhz_v out_5mhz_v iip3_dbm
+let c1 = vi * cos(2 * pi * 2e6 * time)
+let s1 = vi * sin(2 * pi * 2e6 * time)
+let c3 = vi * cos(2 * pi * 4e6 * time)
+let s3 = vi * sin(2 * pi * 4e6 * time)
+let c5 = vi * cos(2 * pi * 6e6 * time)
+let s5 = vi * sin(2 * pi * 6e6 * time)
+meas tran sc1 integ c1 from=250n to=750n
+meas tran ss1 integ s1 from=250n to=750n
+meas tran sc3 integ c3 from=250n to=750n
+meas tran ss3 integ s3 from=250n to=750n
+meas tran sc5 integ c5 from=250n to=750n
+meas tran ss5 integ s5 from=250n to=750n
+let out_2mhz_v = 2 * sqrt(sc1 ^ 2 + ss1 ^ 2) / 500n
+let out_4mhz_v = 2 * sqrt(sc3 ^ 2 + ss3 ^ 2) / 500n
+let out_6mhz_v = 2 * sqrt(sc5 ^ 2 + ss5 ^ 2) / 500n
+let iip3_dbm = tone_dbm + 10 * log10(out_4mhz_v / out_6mhz_v)
+print out_2mhz_v out_4mhz_v out_6mhz_v iip3_dbm
 echo "note: BSIM4 gives a false IM3 slope near zero drain-source voltage in the mixer switches, so this IIP3 is not a prediction of silicon"
 .endc
 

@@ -39,6 +39,8 @@ Ccmpq cmp_q 0 10f
 * The test tone sits 5 MHz above the LO. Voltage and current at the antenna
 * port are transformed over 200 ns, one period of the offset, which holds
 * whole cycles of the tone and of the LO at each of the three frequencies.
+* The window starts 60 ns after the LO, six time constants of the Q = 30
+* match at 915 MHz.
 * KLU solves the same matrix as the default solver, about 30% faster here
 .option trtol=20 klu
 
@@ -49,7 +51,7 @@ foreach band 860e6 915e6 960e6
   alterparam flo = $band
   reset
   * 40 ps steps, as in the gain bench; S11 needs no baseband accuracy
-  tran 40p 300n 0 40p
+  tran 40p 260n 0 40p
   let ftest = $band + 5e6
   let vport = v(xant.port)
   let iport = (v(emf) - v(xant.port)) / 50
@@ -57,10 +59,10 @@ foreach band 860e6 915e6 960e6
   let v_sin = vport * sin(2 * pi * ftest * time)
   let i_cos = iport * cos(2 * pi * ftest * time)
   let i_sin = iport * sin(2 * pi * ftest * time)
-  meas tran vc integ v_cos from=100n to=300n
-  meas tran vs integ v_sin from=100n to=300n
-  meas tran ic integ i_cos from=100n to=300n
-  meas tran is integ i_sin from=100n to=300n
+  meas tran vc integ v_cos from=60n to=260n
+  meas tran vs integ v_sin from=60n to=260n
+  meas tran ic integ i_cos from=60n to=260n
+  meas tran is integ i_sin from=60n to=260n
   let denominator = ic ^ 2 + is ^ 2
   let z_re = (vc * ic + vs * is) / denominator
   let z_im = (vc * is - vs * ic) / denominator
