@@ -10,8 +10,10 @@ RTL_OUT := $(BUILD)/rtl
 BENCHES := system cancel gain noise s11 wakeup power powerdown stability startup iip3 oppoint
 CORNERS := tt ss ff
 
-# one run a core, since more only stretch each run
-JOBS    ?= $(shell nproc)
+# Three runs more than cores. The sign-off starts its runs in the order of the
+# rows, so with one run a core the three system runs would wait for all eight
+# cancel runs and end the whole run about ten minutes later.
+JOBS    ?= $(shell echo $$(( $$(nproc) + 3 )))
 
 BENCH   ?= system
 CORNER  ?= tt

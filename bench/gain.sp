@@ -46,7 +46,7 @@ Ccmpq cmp_q 0 10f
 set num_threads=1
 save v(ioutp) v(ioutn)
 * A 40 ps step read the gain 0.16 dB above a 20 ps step at tt, for 29% less
-* CPU time; the cancellation benches keep 20 ps.
+* CPU time; the cancellation benches keep 25 ps.
 tran 40p 750n 0 40p
 rusage all
 shell sh $ROOT/bench/cpu_seconds.sh

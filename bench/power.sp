@@ -50,7 +50,7 @@ Ccmpq cmp_q 0 10f
 .control
 set num_threads=1
 save i(vdd) v(ioutp) v(ioutn)
-tran 20p 275n 0 20p
+tran 25p 275n 0 25p
 rusage all
 shell sh $ROOT/bench/cpu_seconds.sh
 let window = 64 / fc

@@ -30,13 +30,16 @@ import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 FC = 915e6
-FIRST_NS = 200.0
-SEGMENT_NS = 120.0
-COARSE_NS = 70.0
+FIRST_NS = 160.0
+SEGMENT_NS = 100.0
+COARSE_NS = 60.0
 MARGIN_NS = 5.0
 # a whole number of LO cycles rejects every LO harmonic
 WINDOW_NS = 16 / FC * 1e9
 DRIVE_OHM = 500
+# 25 ps moves a -20 dBm baseband vector by about 1% against 20 ps, with 15%
+# fewer Newton iterations
+STEP_PS = 25
 TIMEOUT_S = 3 * 3600
 # ramp segment: the differential outputs forced from -20 to +20 mV through
 # 10 ohm, which the TIA's output stage can move by a few mV at most; the
@@ -264,7 +267,7 @@ def deck(stages, steps, title, vdd):
         "save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(cmp_i) v(cmp_q)",
     ]
     lines += [f"stop when time = {end}n" for _, end in spans[:-1]]
-    lines.append(f"tran 20p {spans[-1][1]}n 0 20p")
+    lines.append(f"tran {STEP_PS}p {spans[-1][1]}n 0 {STEP_PS}p")
 
     index = 0
     for number, stage in enumerate(stages):

@@ -96,9 +96,10 @@ save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(en) v(done) v(strobe_d)
 + v(ci6_d) v(ci5_d) v(ci4_d) v(ci3_d) v(ci2_d) v(ci1_d) v(ci0_d)
 + v(cq6_d) v(cq5_d) v(cq4_d) v(cq3_d) v(cq2_d) v(cq1_d) v(cq0_d) v(half_d)
 * XSPICE lowers trtol to 1 wherever there are 'A' devices, which tripled the
-* timepoints of this transient; the analog accuracy is held by the 20 ps step
+* timepoints of this transient; the analog accuracy is held by the 25 ps step,
+* which moves a -20 dBm baseband vector by about 1% against 20 ps
 set xtrtol=20
-tran 20p $&tstop 0 20p
+tran 25p $&tstop 0 25p
 rusage all
 shell sh $ROOT/bench/cpu_seconds.sh
 

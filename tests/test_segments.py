@@ -27,27 +27,27 @@ class Timing(unittest.TestCase):
     def test_boundaries_and_windows(self):
         chosen = plain("ab") + plain("c", coarse=True)
         spans = segments.boundaries(chosen)
-        self.assertEqual(spans, [(0.0, 200.0), (200.0, 320.0), (320.0, 390.0)])
+        self.assertEqual(spans, [(0.0, 160.0), (160.0, 260.0), (260.0, 320.0)])
         window = segments.windows(chosen, spans)
-        self.assertAlmostEqual(window[1][1], 315.0)
+        self.assertAlmostEqual(window[1][1], 255.0)
         self.assertAlmostEqual(window[1][1] - window[1][0], 16 / 915e6 * 1e9)
 
     def test_ramp_segment(self):
         chosen = plain("a") + [segments.Segment("r", None, None, 0, 0, ramp=True)] + plain("b")
         spans = segments.boundaries(chosen)
-        self.assertEqual(spans, [(0.0, 200.0), (200.0, 310.0), (310.0, 430.0)])
+        self.assertEqual(spans, [(0.0, 160.0), (160.0, 270.0), (270.0, 370.0)])
         self.assertIsNone(segments.windows(chosen, spans)[1])
-        edges = segments.strobe_times(200.0, 310.0)
-        self.assertEqual(edges[0], 212.0)
-        self.assertLessEqual(edges[-1] + segments.DECISION_NS, 306.0)
+        edges = segments.strobe_times(160.0, 270.0)
+        self.assertEqual(edges[0], 172.0)
+        self.assertLessEqual(edges[-1] + segments.DECISION_NS, 266.0)
         self.assertEqual(len(edges), 23)
         # the forced output rises through zero inside the segment, and the
         # forcing is off outside it
         ramp = segments.ramp_pwl(chosen, spans)
-        self.assertIn("208.0n -0.02", ramp)
-        self.assertIn("306.0n 0.02", ramp)
-        self.assertTrue(ramp.endswith("306.1n 0)"))
-        self.assertEqual(segments.force_pwl(chosen, spans), "pwl(0 0 202.0n 0 202.1n 1 308.0n 1 308.1n 0)")
+        self.assertIn("168.0n -0.02", ramp)
+        self.assertIn("266.0n 0.02", ramp)
+        self.assertTrue(ramp.endswith("266.1n 0)"))
+        self.assertEqual(segments.force_pwl(chosen, spans), "pwl(0 0 162.0n 0 162.1n 1 268.0n 1 268.1n 0)")
 
     def test_source_volts(self):
         volts = segments.source_volts(12.5, -3.5, 1.8)
@@ -62,7 +62,7 @@ class Timing(unittest.TestCase):
     def test_emf_only_where_leakage(self):
         chosen = [segments.Segment("a", None, None, 0, 0), segments.Segment("b", -20, 240, 0, 0)]
         text = segments.emf_expression(chosen, segments.boundaries(chosen))
-        self.assertIn("u(time-200.0n)", text)
+        self.assertIn("u(time-160.0n)", text)
         self.assertIn("4.188790", text)
         self.assertEqual(text.count("sin("), 1)
 
@@ -77,7 +77,7 @@ class Stages(unittest.TestCase):
     def test_deck_stops_steps_and_alters(self):
         text = segments.deck(self.stages, ["python3 step"], "t", 1.8)
         self.assertEqual(text.count("stop when time ="), 2)
-        self.assertIn("tran 20p 440.0n 0 20p", text)
+        self.assertIn("tran 25p 360.0n 0 25p", text)
         self.assertEqual(text.count("resume"), 2)
         self.assertIn("shell python3 step\nload stage0.raw\n", text)
         self.assertIn("alter vci0 dc = $c_ci0", text)
