@@ -46,7 +46,7 @@ XMN_gate_en      clk_mid     en_gate    VSS         VSS sky130_fd_pr__nfet_01v8 
 XMN_clk_buf      clk_buf     clk_gated  VSS         VSS sky130_fd_pr__nfet_01v8  w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ fanout 4 into the split
 XMP_clk_buf      clk_buf     clk_gated  VDD         VDD sky130_fd_pr__pfet_01v8  w=8.75 l=0.18 nf=2 ad=1.269 as=2.537 pd=9.33 ps=18.66     $ 2.9x n, equal edges
 XMN_split_a      split_a     clk_buf    VSS         VSS sky130_fd_pr__nfet_01v8  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ delay equal to the pass gate
-XMP_split_a      split_a     clk_buf    VDD         VDD sky130_fd_pr__pfet_01v8  w=5.5 l=0.18 nf=2 ad=0.797 as=1.595 pd=6.08 ps=12.16      $ delay equal to the pass gate
+XMP_split_a      split_a     clk_buf    VDD         VDD sky130_fd_pr__pfet_01v8  w=6 l=0.18 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16          $ clk and clk_b at 50% at ss
 XMN_split_b      split_b     VDD        clk_buf     VSS sky130_fd_pr__nfet_01v8  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ pass gate, matched to split_a at tt
 XMP_split_b      split_b     VSS        clk_buf     VDD sky130_fd_pr__pfet_01v8  w=3.75 l=0.18 ad=1.087 as=1.087 pd=8.08 ps=8.08           $ pass gate, matched to split_a at tt
 XMN_clk          clk         split_a    VSS         VSS sky130_fd_pr__nfet_01v8  w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16          $ flip-flop and two decoders, 40 fF
@@ -124,81 +124,81 @@ XMP_q2_b         q2_b        q2         VDD         VDD sky130_fd_pr__pfet_01v8 
 * phase 0
 XMP_nand0_clk    nand0       clk        VDD         VDD sky130_fd_pr__pfet_01v8  w=6.25 l=0.18 nf=2 ad=0.906 as=1.812 pd=6.83 ps=13.66     $ rise matched to stack fall
 XMP_nand0_data   nand0       q2_b       VDD         VDD sky130_fd_pr__pfet_01v8  w=1.25 l=0.18 ad=0.362 as=0.362 pd=3.08 ps=3.08           $ data settles early, not timed
-XMN_nand0_clk    nand0       clk        nand0_mid   VSS sky130_fd_pr__nfet_01v8  w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18            $ sets LO rise against LO fall
-XMN_nand0_data   nand0_mid   q2_b       VSS         VSS sky130_fd_pr__nfet_01v8  w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18            $ same as stack partner
+XMN_nand0_clk    nand0       clk        nand0_mid   VSS sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18            $ 2.8 um puts the phases at 25% at ss and ff
+XMN_nand0_data   nand0_mid   q2_b       VSS         VSS sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18            $ same as stack partner
 XMN_buffer0      buffer0     nand0      VSS         VSS sky130_fd_pr__nfet_01v8  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ fanout 4
 XMP_buffer0      buffer0     nand0      VDD         VDD sky130_fd_pr__pfet_01v8  w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ 2.5x n
 XMN_drive0       drive0      buffer0    VSS         VSS sky130_fd_pr__nfet_01v8  w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ fanout 5
 XMP_drive0       drive0      buffer0    VDD         VDD sky130_fd_pr__pfet_01v8  w=15 l=0.18 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16          $ 3x n, equal edges
 XMN_lo0          LO0         drive0     VSS         VSS sky130_fd_pr__nfet_01v8  w=14 l=0.15 nf=3 ad=2.707 as=2.707 pd=19.827 ps=19.827    $ 0.14 pF with the route, 45 ps edges
 XMP_lo0          LO0         drive0     VDD         VDD sky130_fd_pr__pfet_01v8  w=47.5 l=0.18 nf=10 ad=6.888 as=8.265 pd=50.4 ps=60.48    $ 3.4x n, equal edges
-XMN_lod0       LOD0        nand0       VSS         VSS sky130_fd_pr__nfet_01v8  w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16          $ 85 fF, two stages ahead of LO
-XMP_lod0       LOD0        nand0       VDD         VDD sky130_fd_pr__pfet_01v8  w=24 l=0.18 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61     $ 3x n, equal edges
+XMN_lod0       LOD0        nand0       VSS         VSS sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16           $ 0.1 pF of DAC mux and driver, lighter on the NAND
+XMP_lod0       LOD0        nand0       VDD         VDD sky130_fd_pr__pfet_01v8  w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16     $ 3x n, equal edges
 XMP_nor0_data  nor0_mid   q2         VDD         VDD sky130_fd_pr__pfet_01v8  w=9.4 l=0.18 nf=3 ad=1.82 as=1.82 pd=13.33 ps=13.33     $ data settles early
 XMP_nor0_clk   nor0       clk_b      nor0_mid  VDD sky130_fd_pr__pfet_01v8  w=9.4 l=0.18 nf=3 ad=1.82 as=1.82 pd=13.33 ps=13.33     $ rise against the NAND fall
 XMN_nor0_clk   nor0       clk_b      VSS         VSS sky130_fd_pr__nfet_01v8  w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18            $ fall against the NAND rise
 XMN_nor0_data  nor0       q2         VSS         VSS sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ data settles early
-XMN_lodb0      LODB0      nor0      VSS         VSS sky130_fd_pr__nfet_01v8  w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16              $ as the LOD driver
-XMP_lodb0      LODB0      nor0      VDD         VDD sky130_fd_pr__pfet_01v8  w=18 l=0.18 nf=4 ad=2.61 as=3.92 pd=19.74 ps=29.61          $ as the LOD driver
+XMN_lodb0      LODB0      nor0      VSS         VSS sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16               $ as the LOD driver
+XMP_lodb0      LODB0      nor0      VDD         VDD sky130_fd_pr__pfet_01v8  w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16          $ as the LOD driver
 
 * phase 90
 XMP_nand90_clk   nand90      clk_b      VDD         VDD sky130_fd_pr__pfet_01v8  w=6.25 l=0.18 nf=2 ad=0.906 as=1.812 pd=6.83 ps=13.66     $ rise matched to stack fall
 XMP_nand90_data  nand90      q1         VDD         VDD sky130_fd_pr__pfet_01v8  w=1.25 l=0.18 ad=0.362 as=0.362 pd=3.08 ps=3.08           $ data settles early, not timed
-XMN_nand90_clk   nand90      clk_b      nand90_mid  VSS sky130_fd_pr__nfet_01v8  w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18            $ sets LO rise against LO fall
-XMN_nand90_data  nand90_mid  q1         VSS         VSS sky130_fd_pr__nfet_01v8  w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18            $ same as stack partner
+XMN_nand90_clk   nand90      clk_b      nand90_mid  VSS sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18            $ 2.8 um puts the phases at 25% at ss and ff
+XMN_nand90_data  nand90_mid  q1         VSS         VSS sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18            $ same as stack partner
 XMN_buffer90     buffer90    nand90     VSS         VSS sky130_fd_pr__nfet_01v8  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ fanout 4
 XMP_buffer90     buffer90    nand90     VDD         VDD sky130_fd_pr__pfet_01v8  w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ 2.5x n
 XMN_drive90      drive90     buffer90   VSS         VSS sky130_fd_pr__nfet_01v8  w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ fanout 5
 XMP_drive90      drive90     buffer90   VDD         VDD sky130_fd_pr__pfet_01v8  w=15 l=0.18 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16          $ 3x n, equal edges
 XMN_lo90         LO90        drive90    VSS         VSS sky130_fd_pr__nfet_01v8  w=14 l=0.15 nf=3 ad=2.707 as=2.707 pd=19.827 ps=19.827    $ 0.14 pF with the route, 45 ps edges
 XMP_lo90         LO90        drive90    VDD         VDD sky130_fd_pr__pfet_01v8  w=47.5 l=0.18 nf=10 ad=6.888 as=8.265 pd=50.4 ps=60.48    $ 3.4x n, equal edges
-XMN_lod90      LOD90       nand90      VSS         VSS sky130_fd_pr__nfet_01v8  w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16          $ 85 fF, two stages ahead of LO
-XMP_lod90      LOD90       nand90      VDD         VDD sky130_fd_pr__pfet_01v8  w=24 l=0.18 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61     $ 3x n, equal edges
+XMN_lod90      LOD90       nand90      VSS         VSS sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16           $ 0.1 pF of DAC mux and driver, lighter on the NAND
+XMP_lod90      LOD90       nand90      VDD         VDD sky130_fd_pr__pfet_01v8  w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16     $ 3x n, equal edges
 XMP_nor90_data  nor90_mid   q1_n       VDD         VDD sky130_fd_pr__pfet_01v8  w=9.4 l=0.18 nf=3 ad=1.82 as=1.82 pd=13.33 ps=13.33     $ data settles early
 XMP_nor90_clk   nor90       clk        nor90_mid  VDD sky130_fd_pr__pfet_01v8  w=9.4 l=0.18 nf=3 ad=1.82 as=1.82 pd=13.33 ps=13.33     $ rise against the NAND fall
 XMN_nor90_clk   nor90       clk        VSS         VSS sky130_fd_pr__nfet_01v8  w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18            $ fall against the NAND rise
 XMN_nor90_data  nor90       q1_n       VSS         VSS sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ data settles early
-XMN_lodb90      LODB90      nor90      VSS         VSS sky130_fd_pr__nfet_01v8  w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16              $ as the LOD driver
-XMP_lodb90      LODB90      nor90      VDD         VDD sky130_fd_pr__pfet_01v8  w=18 l=0.18 nf=4 ad=2.61 as=3.92 pd=19.74 ps=29.61          $ as the LOD driver
+XMN_lodb90      LODB90      nor90      VSS         VSS sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16               $ as the LOD driver
+XMP_lodb90      LODB90      nor90      VDD         VDD sky130_fd_pr__pfet_01v8  w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16          $ as the LOD driver
 
 * phase 180
 XMP_nand180_clk  nand180     clk        VDD         VDD sky130_fd_pr__pfet_01v8  w=6.25 l=0.18 nf=2 ad=0.906 as=1.812 pd=6.83 ps=13.66     $ rise matched to stack fall
 XMP_nand180_data nand180     q2         VDD         VDD sky130_fd_pr__pfet_01v8  w=1.25 l=0.18 ad=0.362 as=0.362 pd=3.08 ps=3.08           $ data settles early, not timed
-XMN_nand180_clk  nand180     clk        nand180_mid VSS sky130_fd_pr__nfet_01v8  w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18            $ sets LO rise against LO fall
-XMN_nand180_data nand180_mid q2         VSS         VSS sky130_fd_pr__nfet_01v8  w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18            $ same as stack partner
+XMN_nand180_clk  nand180     clk        nand180_mid VSS sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18            $ 2.8 um puts the phases at 25% at ss and ff
+XMN_nand180_data nand180_mid q2         VSS         VSS sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18            $ same as stack partner
 XMN_buffer180    buffer180   nand180    VSS         VSS sky130_fd_pr__nfet_01v8  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ fanout 4
 XMP_buffer180    buffer180   nand180    VDD         VDD sky130_fd_pr__pfet_01v8  w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ 2.5x n
 XMN_drive180     drive180    buffer180  VSS         VSS sky130_fd_pr__nfet_01v8  w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ fanout 5
 XMP_drive180     drive180    buffer180  VDD         VDD sky130_fd_pr__pfet_01v8  w=15 l=0.18 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16          $ 3x n, equal edges
 XMN_lo180        LO180       drive180   VSS         VSS sky130_fd_pr__nfet_01v8  w=14 l=0.15 nf=3 ad=2.707 as=2.707 pd=19.827 ps=19.827    $ 0.14 pF with the route, 45 ps edges
 XMP_lo180        LO180       drive180   VDD         VDD sky130_fd_pr__pfet_01v8  w=47.5 l=0.18 nf=10 ad=6.888 as=8.265 pd=50.4 ps=60.48    $ 3.4x n, equal edges
-XMN_lod180     LOD180      nand180     VSS         VSS sky130_fd_pr__nfet_01v8  w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16          $ 85 fF, two stages ahead of LO
-XMP_lod180     LOD180      nand180     VDD         VDD sky130_fd_pr__pfet_01v8  w=24 l=0.18 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61     $ 3x n, equal edges
+XMN_lod180     LOD180      nand180     VSS         VSS sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16           $ 0.1 pF of DAC mux and driver, lighter on the NAND
+XMP_lod180     LOD180      nand180     VDD         VDD sky130_fd_pr__pfet_01v8  w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16     $ 3x n, equal edges
 XMP_nor180_data  nor180_mid   q2_b       VDD         VDD sky130_fd_pr__pfet_01v8  w=9.4 l=0.18 nf=3 ad=1.82 as=1.82 pd=13.33 ps=13.33     $ data settles early
 XMP_nor180_clk   nor180       clk_b      nor180_mid  VDD sky130_fd_pr__pfet_01v8  w=9.4 l=0.18 nf=3 ad=1.82 as=1.82 pd=13.33 ps=13.33     $ rise against the NAND fall
 XMN_nor180_clk   nor180       clk_b      VSS         VSS sky130_fd_pr__nfet_01v8  w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18            $ fall against the NAND rise
 XMN_nor180_data  nor180       q2_b       VSS         VSS sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ data settles early
-XMN_lodb180      LODB180      nor180      VSS         VSS sky130_fd_pr__nfet_01v8  w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16              $ as the LOD driver
-XMP_lodb180      LODB180      nor180      VDD         VDD sky130_fd_pr__pfet_01v8  w=18 l=0.18 nf=4 ad=2.61 as=3.92 pd=19.74 ps=29.61          $ as the LOD driver
+XMN_lodb180      LODB180      nor180      VSS         VSS sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16               $ as the LOD driver
+XMP_lodb180      LODB180      nor180      VDD         VDD sky130_fd_pr__pfet_01v8  w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16          $ as the LOD driver
 
 * phase 270
 XMP_nand270_clk  nand270     clk_b      VDD         VDD sky130_fd_pr__pfet_01v8  w=6.25 l=0.18 nf=2 ad=0.906 as=1.812 pd=6.83 ps=13.66     $ rise matched to stack fall
 XMP_nand270_data nand270     q1_b       VDD         VDD sky130_fd_pr__pfet_01v8  w=1.25 l=0.18 ad=0.362 as=0.362 pd=3.08 ps=3.08           $ data settles early, not timed
-XMN_nand270_clk  nand270     clk_b      nand270_mid VSS sky130_fd_pr__nfet_01v8  w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18            $ sets LO rise against LO fall
-XMN_nand270_data nand270_mid q1_b       VSS         VSS sky130_fd_pr__nfet_01v8  w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18            $ same as stack partner
+XMN_nand270_clk  nand270     clk_b      nand270_mid VSS sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18            $ 2.8 um puts the phases at 25% at ss and ff
+XMN_nand270_data nand270_mid q1_b       VSS         VSS sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18            $ same as stack partner
 XMN_buffer270    buffer270   nand270    VSS         VSS sky130_fd_pr__nfet_01v8  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ fanout 4
 XMP_buffer270    buffer270   nand270    VDD         VDD sky130_fd_pr__pfet_01v8  w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ 2.5x n
 XMN_drive270     drive270    buffer270  VSS         VSS sky130_fd_pr__nfet_01v8  w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ fanout 5
 XMP_drive270     drive270    buffer270  VDD         VDD sky130_fd_pr__pfet_01v8  w=15 l=0.18 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16          $ 3x n, equal edges
 XMN_lo270        LO270       drive270   VSS         VSS sky130_fd_pr__nfet_01v8  w=14 l=0.15 nf=3 ad=2.707 as=2.707 pd=19.827 ps=19.827    $ 0.14 pF with the route, 45 ps edges
 XMP_lo270        LO270       drive270   VDD         VDD sky130_fd_pr__pfet_01v8  w=47.5 l=0.18 nf=10 ad=6.888 as=8.265 pd=50.4 ps=60.48    $ 3.4x n, equal edges
-XMN_lod270     LOD270      nand270     VSS         VSS sky130_fd_pr__nfet_01v8  w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16          $ 85 fF, two stages ahead of LO
-XMP_lod270     LOD270      nand270     VDD         VDD sky130_fd_pr__pfet_01v8  w=24 l=0.18 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61     $ 3x n, equal edges
+XMN_lod270     LOD270      nand270     VSS         VSS sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16           $ 0.1 pF of DAC mux and driver, lighter on the NAND
+XMP_lod270     LOD270      nand270     VDD         VDD sky130_fd_pr__pfet_01v8  w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16     $ 3x n, equal edges
 XMP_nor270_data  nor270_mid   q1_g       VDD         VDD sky130_fd_pr__pfet_01v8  w=9.4 l=0.18 nf=3 ad=1.82 as=1.82 pd=13.33 ps=13.33     $ data settles early
 XMP_nor270_clk   nor270       clk        nor270_mid  VDD sky130_fd_pr__pfet_01v8  w=9.4 l=0.18 nf=3 ad=1.82 as=1.82 pd=13.33 ps=13.33     $ rise against the NAND fall
 XMN_nor270_clk   nor270       clk        VSS         VSS sky130_fd_pr__nfet_01v8  w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18            $ fall against the NAND rise
 XMN_nor270_data  nor270       q1_g       VSS         VSS sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ data settles early
-XMN_lodb270      LODB270      nor270      VSS         VSS sky130_fd_pr__nfet_01v8  w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16              $ as the LOD driver
-XMP_lodb270      LODB270      nor270      VDD         VDD sky130_fd_pr__pfet_01v8  w=18 l=0.18 nf=4 ad=2.61 as=3.92 pd=19.74 ps=29.61          $ as the LOD driver
+XMN_lodb270      LODB270      nor270      VSS         VSS sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16               $ as the LOD driver
+XMP_lodb270      LODB270      nor270      VDD         VDD sky130_fd_pr__pfet_01v8  w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16          $ as the LOD driver
 
 .ends lo_gen

@@ -1,0 +1,40 @@
+.. ===========================================================================
+.. rfdac-full-scale.rst    Carrier span at the edge of its range at ss
+.. ===========================================================================
+
+Carrier span at the edge of its range at ss
+===========================================
+
+1. Failure
+----------
+
+With the steering arrays and a reference diode of two units, the -20 dBm
+carrier at code zero spanned 56.1 LSB of the mean axis at ss, 50.3 LSB at tt
+and 44.0 LSB at ff, against 38 to 56 LSB (carrier from scratch transients of
+the RF-DAC with its LO generator, LNTA, bias and mixer, steps from
+``blk_rfdac``, schematic).
+
+2. Cause
+--------
+
+The step per LSB follows IB_DAC, which is a fraction of VDD over a poly
+resistor, and so grows by a factor of 1.41 from ss to ff. The carrier's
+baseband current grows by only 1.10 (655 uA at ss, 739 uA at tt, 723 uA at
+ff), because the LNTA delivers gm less the conductance of its fixed source.
+The span therefore moves by 1.27 over the corners, against the 1.47 that the
+range allows, and the two-unit diode put the whole spread at the top of the
+range.
+
+3. Fix
+------
+
+The reference diode was narrowed to 1.856 units, which raises every unit's
+current by 7.8% and centres the spread in the range. This leaves about 4 LSB
+at each end for mismatch. A reference that tracks the carrier would give
+more.
+
+4. Evidence
+-----------
+
+``blk_rfdac`` (schematic) prints span_lsb of 51.8 at ss and 47.0 at tt after
+the fix.
