@@ -36,5 +36,6 @@ more.
 4. Evidence
 -----------
 
-``blk_rfdac`` (schematic) prints span_lsb of 51.8 at ss and 47.0 at tt after
-the fix.
+After the fix ``blk_rfdac`` (schematic) prints span_lsb of 51.8 at ss, 47.0
+at tt and 41.0 at ff, with the step at code 60 within 7.8% of the step near
+code 0 on both axes and both polarities at every corner.

@@ -44,5 +44,7 @@ added capacitance at X must then be paid for within the 0.4 pF limit.
 4. Evidence
 -----------
 
-The figures above were measured at the committed cancel capacitors (13 fF
-on each NMOS array, 42 fF on each PMOS array). The point stays open.
+With the full scale centred (see the note on the carrier span), the error
+is 0.61 and 1.57 LSB at ss, 0.66 and 1.07 LSB at tt and 1.36 and 1.32 LSB at
+ff (I and Q axis, ``blk_rfdac``, schematic), with the cancel capacitors of
+13 fF on each NMOS array and 42 fF on each PMOS array. The point stays open.
