@@ -80,9 +80,13 @@ print idd_first_ua idd_second_ua
 * node still charging in the window gives no figure.
 let drift_ua = abs(idd_second_ua - idd_first_ua)
 let steady = (drift_ua le 0.05) + (drift_ua le 0.05 * abs(idd_second_ua))
+* With LO2X running, the net supply current at tt came out at -5 nA, steady
+* over both halves of the window, so the row takes its magnitude, which
+* bounds either direction.
 if steady > 0
-  let idd_ua = (charge_a - charge_c) * 1e-9 / 300e-9 * 1e6
-  print idd_ua
+  let idd_signed_ua = (charge_a - charge_c) * 1e-9 / 300e-9 * 1e6
+  let idd_ua = abs(idd_signed_ua)
+  print idd_signed_ua idd_ua
 else
   echo "powerdown: current still drifting in the window, no figure"
 end

@@ -49,8 +49,8 @@ set wr_vecnames
 save v(en) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 + v(xcore.vcm) v(xcore.x) v(xcore.ib_lnta) v(xcore.ib_dac) v(xcore.ib_tiai) v(xcore.ib_tiaq)
 + v(xcore.xbias.nb) v(xcore.xbias.pb) v(xcore.xbias.dac_gate) v(xcore.xbias.tia_gate)
-+ v(xcore.xlnta.amp) v(xcore.xlnta.tail_bias)
-+ v(xcore.xdac.vbp) v(xcore.xdac.vcn) v(xcore.xdac.vcp)
++ v(xcore.xlnta.amp) v(xcore.xlnta.tail_bias) v(xcore.xlnta.gn) v(xcore.xlnta.gp)
++ v(xcore.xdac.vbp) v(xcore.xdac.dump)
 + v(xcore.xtiai.nbias) v(xcore.xtiai.nbias_ref) v(xcore.xtiai.ctl) v(xcore.xtiai.tail) v(xcore.xtiai.cmtail)
 + v(xcore.xtiaq.nbias) v(xcore.xtiaq.nbias_ref) v(xcore.xtiaq.ctl) v(xcore.xtiaq.tail) v(xcore.xtiaq.cmtail)
 + v(xcore.bbip) v(xcore.bbin) v(xcore.bbqp) v(xcore.bbqn) v(xcore.xmix.y)
@@ -62,8 +62,8 @@ shell sh $ROOT/bench/cpu_seconds.sh
 wrdata wake_tran.txt v(en) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 + v(xcore.vcm) v(xcore.x) v(xcore.ib_lnta) v(xcore.ib_dac) v(xcore.ib_tiai) v(xcore.ib_tiaq)
 + v(xcore.xbias.nb) v(xcore.xbias.pb) v(xcore.xbias.dac_gate) v(xcore.xbias.tia_gate)
-+ v(xcore.xlnta.amp) v(xcore.xlnta.tail_bias)
-+ v(xcore.xdac.vbp) v(xcore.xdac.vcn) v(xcore.xdac.vcp)
++ v(xcore.xlnta.amp) v(xcore.xlnta.tail_bias) v(xcore.xlnta.gn) v(xcore.xlnta.gp)
++ v(xcore.xdac.vbp) v(xcore.xdac.dump)
 + v(xcore.xtiai.nbias) v(xcore.xtiai.nbias_ref) v(xcore.xtiai.ctl) v(xcore.xtiai.tail) v(xcore.xtiai.cmtail)
 + v(xcore.xtiaq.nbias) v(xcore.xtiaq.nbias_ref) v(xcore.xtiaq.ctl) v(xcore.xtiaq.tail) v(xcore.xtiaq.cmtail)
 + v(xcore.bbip) v(xcore.bbin) v(xcore.bbqp) v(xcore.bbqn) v(xcore.xmix.y)
