@@ -44,6 +44,10 @@ Ccmpq cmp_q 0 10f
 
 .control
 set num_threads=1
+* The core's operating point with EN high has no solution that Newton or
+* source stepping finds in every mismatch sample, so it comes from a
+* 400 ns transient with the supplies ramped over the first 100 ns.
+optran 1 0 0 100p 400n 100n
 save v(ioutp) v(ioutn)
 * A 40 ps step read the gain 0.16 dB above a 20 ps step at tt, for 29% less
 * CPU time; the cancellation benches keep 25 ps.

@@ -53,6 +53,10 @@ Ccmpq cmp_q 0 10f
 
 .control
 set num_threads=1
+* The core's operating point with EN high has no solution that Newton or
+* source stepping finds in every mismatch sample, so it comes from a
+* 400 ns transient with the supplies ramped over the first 100 ns.
+optran 1 0 0 100p 400n 100n
 save v(ioutp) v(ioutn)
 * 40 ps steps, as in the gain bench
 tran 40p 750n 0 40p

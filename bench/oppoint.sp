@@ -43,6 +43,10 @@ Ccmpq cmp_q 0 10f
 
 .control
 set num_threads=1
+* The core's operating point with EN high has no solution that Newton or
+* source stepping finds in every mismatch sample, so it comes from a
+* 400 ns transient with the supplies ramped over the first 100 ns.
+optran 1 0 0 100p 400n 100n
 save v(rfin) v(xcore.x) v(xcore.xmix.y) v(xcore.bbip) v(xcore.bbin) v(xcore.bbqp) v(xcore.bbqn)
 + v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xcore.xlnta.gn) v(xcore.xlnta.gp)
 + v(xcore.lo0) v(xcore.lo90) v(xcore.lo180) v(xcore.lo270)

@@ -46,6 +46,10 @@ Ccmpq cmp_q 0 10f
 
 .control
 set num_threads=1
+* The core's operating point with EN high has no solution that Newton or
+* source stepping finds in every mismatch sample, so it comes from a
+* 400 ns transient with the supplies ramped over the first 100 ns.
+optran 1 0 0 100p 400n 100n
 save v(emf) v(xant.port)
 foreach band 860e6 915e6 960e6
   alterparam flo = $band

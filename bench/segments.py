@@ -264,6 +264,10 @@ def deck(stages, steps, title, vdd):
         ".option trtol=20 klu",
         ".control",
         "set num_threads=1",
+        # the operating point with EN high has no solution that Newton or source
+        # stepping finds in every mismatch sample; a 400 ns transient with the
+        # supplies ramped over 100 ns gives it
+        "optran 1 0 0 100p 400n 100n",
         "save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(cmp_i) v(cmp_q)",
     ]
     lines += [f"stop when time = {end}n" for _, end in spans[:-1]]
