@@ -148,12 +148,16 @@ stands in ``signoff/pending``.
      - The RF-DAC compresses at ss, so the carrier spans about 70 LSB
        against a reach of 63.5.
      - serious
-     - See section 4.
+     - Uncascoded sources at L = 2 um (LVT PMOS), a bit switch and a
+       steering pair for each group, and the reference diode narrowed to
+       centre the full scale. See section 4.
      - ``blk_rfdac`` at every corner, and the span printed by ``cancel``.
    * - 17
      - The RF-DAC's axes are 64 to 95 degrees apart.
      - serious
-     - See section 4.
+     - Each group steers between X and a dump node through its own pair,
+       with both switches on during the change-over, so no shared summing
+       node smears the current into the next window. See section 4.
      - ``axis_skew_deg`` of ``cancel`` and ``blk_rfdac`` at every corner.
    * - 18
      - Minimum-size references put the LNTA current at the mercy of
@@ -167,9 +171,10 @@ stands in ``signoff/pending``.
    * - 19
      - Power-down current of 9.8 uA at ss and 6.8 uA at ff.
      - serious
-     - At ss the bench read a decay from its own mid-rail start; at ff the
-       RF-DAC's 0.15 um logic PMOS and the TIAs' switches leak. See
-       section 4.
+     - At ss the bench read a decay from its own mid-rail start, and now
+       reads two halves of its window after 300 ns; at ff the RF-DAC's
+       0.15 um PMOS and the TIAs' switches leaked, and are now 0.18 um and
+       high-threshold. See section 4.
      - ``pd_current`` row at every corner.
    * - 20
      - TIA overload recovery of 114 ns against one search step.
@@ -186,8 +191,10 @@ stands in ``signoff/pending``.
    * - 22
      - The sign-off run costs four times its CPU budget.
      - serious
-     - CPU time from the kernel, one run a core, one transient for the
-       cancel bench, shorter segments. See section 3.
+     - CPU time from the kernel, one transient for the cancel bench,
+       shorter segments, 25 ps and 40 ps steps, and three run slots more
+       than cores. Still 2.2 times the stage's budget, and open. See
+       section 3.
      - The CPU table in the CI log.
    * - 23
      - Every bench but three starts from the operating point, so none
@@ -248,16 +255,14 @@ at tt on the schematic; the figures below name their run.
 3. Sign-off CPU time
 ====================
 
-The architecture (Kowtap receive front end: architecture, section 6) budgets
-the whole sign-off run at 150 CPU-minutes, from a probe of 250 transistors that cost 0.32 CPU-seconds per simulated nanosecond. The
-first-cut core has about 3000 circuit equations and costs 0.8 CPU-seconds
-per simulated nanosecond at tt when it runs alone (``iip3``, 1250 ns in
-995 s) and 1.4 to 1.5 when eleven runs share the eight cores (``cancel`` at
-tt, 1440 ns in 1967 s; ``system`` at tt, 1980 ns in 2971 s), so the run
-cannot close that budget. The table below gives the CPU time of each bench in
-the sign-off run of ``make test`` on a clean clone of commit 79f9ac3, which
-took 66 minutes of wall time on eight cores; ``make test`` prints the same
-table in the CI log.
+The specification aims at 150 CPU-minutes and 30 minutes for the whole
+sign-off run, and the corners stage allows 250 CPU-minutes and 50 minutes
+on eight cores. The core now holds about 800 transistors and costs about
+1.5 CPU-seconds per simulated nanosecond at a 25 ps step when eleven runs
+share the eight cores (``cancel`` at tt, 1150 ns in 1793 s). The table
+gives the CPU time of each bench, from the kernel's accounting, in the
+sign-off run of ``make test`` on a clean clone of commit b0e468c, which took
+83 minutes of wall time; ``make test`` prints the same table in the CI log.
 
 .. list-table::
    :header-rows: 1
@@ -268,62 +273,128 @@ table in the CI log.
      - CPU-minutes
    * - ``cancel``
      - 8
-     - 268.3
+     - 238.5
    * - ``system``
      - 3
-     - 147.7
+     - 139.6
    * - ``gain``
      - 3
-     - 49.7
-   * - ``wakeup``
-     - 3
-     - 40.1
-   * - ``powerdown``
-     - 3
-     - 25.5
-   * - ``iip3``
-     - 1
-     - 16.6
+     - 46.2
    * - ``s11``
      - 3
-     - 16.3
+     - 46.1
+   * - ``wakeup``
+     - 3
+     - 34.0
+   * - ``powerdown``
+     - 3
+     - 15.3
+   * - ``iip3``
+     - 1
+     - 14.4
    * - ``power``
      - 1
-     - 4.5
+     - 7.8
    * - ``noise``, ``stability``, ``startup``
      - 12
-     - not printed in that run
+     - 5.7
+   * - the sign-off command and the scripts
+     -
+     - 1.4
    * - total
      - 37
-     - 568.6
+     - 548.9
 
-The whole run costs about 570 CPU-minutes, 3.8 times the budget. Two
-figures are low: ``s11`` runs three transients after one another and
-ngspice's ``rusage`` reports the last only, so its true cost is about three
-times the figure, and the decks of ``noise``, ``stability`` and ``startup``
-printed no CPU time in that run (they do now; all three are AC or bias-only
-runs of a minute or less).
+The run costs 2.2 times what the stage allows. Every bench that a locked row
+needs is run, and the three attempts on the cost are recorded in the failure
+note on the sign-off run time. The TIA's wake-up sequence raised the cost of
+the core by about 40%, and the ``cancel`` bench, run at three corners and in
+five mismatch samples, is the largest item. The benches were made cheaper
+where no figure depends on it:
 
-The overrun comes from the core, not from the benches. Every bench that the
-locked rows need is run. The benches were made cheaper where the figure does
-not depend on it:
-
-* every deck solves with KLU, which gave the same result as the default
-  solver on a 40 ns core transient and was about 30% faster;
-* LO2X is a tanh-shaped sine with edges of about 40 ps rather than a pulse,
-  which removed the breakpoints at every edge and a third of the timepoints
-  of that transient; the 20 ps maximum step stays, because 30 ps and 40 ps
-  moved the mean output of that transient by 3% and 8%;
-* the ``cancel`` bench averages each segment over 32 LO cycles rather than
-  the 64 of the architecture's section 5, with the same settling time. Both are whole numbers of LO cycles, so
-  every LO harmonic falls out of the mean either way, and each of its eight
-  runs is 280 ns shorter;
-* ``signoff run`` is given eleven slots (``make test``), so the three
-  ``system`` runs, the longest of the run, start with the eight ``cancel``
-  runs instead of after them;
-* the ``gain`` bench fits a DC term and the 1 MHz beat over half its period
-  (500 ns) instead of transforming a whole period, which gave the same gain
-  within 0.02 dB at every corner and is 500 ns shorter;
+* every deck solves with KLU, and LO2X is a tanh-shaped sine without
+  breakpoints;
+* ``cancel``, ``system`` and ``power`` step at 25 ps, which moved a -20 dBm
+  baseband vector by about 1% against 20 ps for 15% fewer Newton
+  iterations, and ``gain``, ``s11``, ``wakeup`` and ``iip3`` at 40 ps;
+* the ``cancel`` bench is one transient in three stages with segments of
+  160, 100 and 60 ns, and averages over 16 LO cycles;
+* ``signoff run`` is given three slots more than cores, so the three
+  ``system`` runs start with the eight ``cancel`` runs instead of after
+  them;
 * the ``system`` bench overrides the trtol of 1 that XSPICE forces on any
-  deck with ``A`` devices, which had tripled its timepoints (see the failure
-  note on the system bench's timestep).
+  deck with ``A`` devices (see the failure note on the system bench's
+  timestep).
+
+4. Corners stage
+================
+
+Findings 15 to 24 were repaired in this stage. The figures below name their
+run; "the sign-off run" is the one of section 3.
+
+4.1 Wake-up
+-----------
+
+The TIA wakes through its own sequence (finding 15): its inputs are
+brought to their common mode during the wake, and its outputs settle within
+129, 154 and 118 ns at tt, ss and ff (``blk_tia_wake``). The core's ``wakeup`` bench then showed
+the LNTA's X swinging across the rail at ss, which lifted the TIA inputs
+after they had woken. The LNTA now wakes in two timed phases through a
+replica (failure note on the LNTA's wake-up excursion), and X settles within
+95, 95 and 41 ns at tt, ss and ff (``blk_lnta_wake``). In the sign-off run
+the core wakes in 240.0 ns at ss, set by the RF-DAC's PMOS gate line. At tt
+and ff the bench prints no time, because the TIA outputs still drift by 1.0
+to 3.5 mV over its last 100 ns while X is trimmed after the LNTA's wake
+phase; that row stays open. The system bench's first strobe agreed in sign
+with the extracted carrier at every corner.
+
+4.2 RF-DAC range and linearity
+------------------------------
+
+Each array now has uncascoded long sources (L = 2 um, LVT for the PMOS), a
+bit switch and a steering pair for each binary group into X or a dump node
+shared by both axes, and charge dummies that take back the channel charge a
+source gives up when its bit sets (failure notes on the RF-DAC's bias kick
+and full scale). ``blk_rfdac`` reads the step at code 60 within 7.8% of the
+step near zero on both axes and polarities at ss, tt and ff, and the
+-20 dBm carrier at 51.8, 47.0 and 41.0 LSB. The core's own probes in the
+sign-off run read 45.4 to 47.7 LSB at tt and 41.0 LSB at ff, but 59.2 to
+60.2 LSB at ss, where the I step is 35.9 mV against 43.3 mV on Q. The step
+across code zero is 0.6 to 1.6 LSB off its neighbours (failure note on the
+RF-DAC's sign step), and no fix is built.
+
+4.3 RF-DAC quadrature
+---------------------
+
+The first cut summed every group of an array into one node and steered the
+sum with one pair, and the cause of its skew was not isolated by a separate
+run. In the redesign each group steers its own current, with both switches
+on during the change-over. ``blk_rfdac`` compares the DAC current's
+fundamental with the centre of the mixer's window and finds it 2.3 ps
+ahead at ss and 12.7 ps at tt, and the two axes 87.6 to 90.8 degrees apart
+at every locked and crossed corner. In the core the sign-off run reads
+86.7, 82.6 and 89.4 degrees at tt, ss and ff, so at large signal the skew
+comes from elsewhere in the core; that stays open.
+
+4.4 Power-down and active power
+-------------------------------
+
+The power-down current in the sign-off run is 0.005, 0.040 and 0.253 uA at
+tt, ss and ff, against 2 uA. At tt the net current came out at -5 nA with
+LO2X running, so the bench judges the magnitude. The active power at tt is
+42.29 mW, 2.71 mW under the limit; the 3 mW margin that this stage asks for
+is 0.29 mW short. The per-block split at tt was read before the RF-DAC
+redesign (``power_blocks``, with codes 40 and -25): bias 3.25 mW, LO
+generator 10.83 mW, LNTA 6.72 mW, RF-DAC 14.6 mW and the two TIAs 5.16 and
+5.18 mW. The same bench on the present design ran past its 45-minute
+time-out while the sign-off run shared the machine, so the split of the
+42.29 mW is not measured yet.
+
+4.5 Operating point
+-------------------
+
+With the new blocks, ngspice found no operating point for some benches that
+start with EN high (failure note on the core benches without an operating
+point). Those benches now take it from a 400 ns transient with the supplies
+ramped, and the sign-off notes that their operating points converged only
+that way.

@@ -54,4 +54,8 @@ list.
 4. Evidence
 -----------
 
-The CPU table that ``make test`` prints gives the cost of each bench.
+The sign-off run of ``make test`` on a clean clone of commit b0e468c
+finished in 83 minutes and cost 548.9 CPU-minutes: 238.5 for the eight
+``cancel`` runs (1793 s for the one at tt), 139.6 for the three ``system``
+runs and 170.8 for the rest. CI's two hours now hold, but the run is still
+2.2 times the stage's 250 CPU-minutes and 1.7 times its 50 minutes.

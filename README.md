@@ -12,11 +12,10 @@ carrier at baseband. The search logic finds the DAC code with a sign-sign
 successive-approximation search on two StrongARM comparators, within 2 us of
 every wake-up.
 
-This is the first stage of the IP: the whole core as first-cut transistors with
-its search logic. The closed loop does not calibrate yet (section 2), and the
-cancellation is measured at the search model's code instead. Every figure below
-comes from the schematic (hand-written SPICE with estimated wire loads, no
-layout), simulated in ngspice 45 with the SKY130 models.
+This stage of the IP is the whole core on transistors with its search logic,
+calibrating itself from power-down at every corner (section 2). Every figure
+below comes from the schematic (hand-written SPICE with estimated wire loads,
+no layout), simulated in ngspice 45 with the SKY130 models.
 
 ## 1. Block diagram
 
@@ -36,45 +35,43 @@ The antenna port, the bench match and the clock source belong to the testbench.
 ## 2. Results
 
 The table gives every row of the locked specification limits
-(`signoff/kowtap.limits.toml`) as the sign-off run of `make test`
-(`signoff run signoff/kowtap.toml`, commit 79f9ac3) measured it on the
-schematic. Each figure is the worst over the row's runs at that corner. The
-`wakeup`, `main_typ` and `main` rows read "no figure" under the output checks
-added to those benches since, applied to the same transients.
-Rows marked open stand in `signoff/pending` with their reasons; a stretch
-row is printed and gates nothing.
+(`signoff/kowtap.limits.toml`) as the sign-off run of `make test` on a clean
+clone of commit b0e468c measured them on the schematic. Each figure is the
+worst over the row's runs at that corner. Rows marked open stand in
+`signoff/pending` with their reasons, and a stretch row is printed and gates
+nothing.
 
-The first cut does not yet calibrate itself. After EN rises, the TIAs wake
-into a latched state with their outputs near ground at every corner, so the
-`wakeup` bench prints no wake-up time, and in the `system` bench the
-comparators see no carrier, the search runs to full scale and no
-cancellation figure is printed. The benches that start from the operating
-point with EN high (`cancel`, `gain`, `noise`, `s11`, `power`) see working
-TIAs, and until the wake-up is mended the `cancel` rows are the measure of
-the core's cancellation.
+The whole receiver calibrates itself from power-down at every corner: DONE
+rises 1579 ns after EN, the first strobe agrees in sign with the carrier
+that the bench extracts after DONE, and the closed loop reaches 38.7 dB at
+tt, 44.5 dB at ff and 22.7 dB at ss. At ss the RF-DAC's axes are skewed and
+its range is short in the core, and at 240 degrees the carrier's I component
+lies across the DAC's sign step (see `signoff/pending`). The search at tt is
+plotted in `doc/search_tt.png`, which `doc/plots/search_plot.py` generated
+from the `system` run at tt of the same sign-off run.
 
 | Row | Figure | Limit | tt | ss | ff | Verdict |
 |---|---|---|---|---|---|---|
-| main_typ | closed-loop cancellation at 30 deg (dB) | >= 25, tt | no figure | | | open |
-| main | closed-loop cancellation at 30 deg (dB) | >= 25 | no figure | no figure | no figure | open |
+| main_typ | closed-loop cancellation at 30 deg (dB) | >= 25, tt | 38.7 | | | met |
+| main | closed-loop cancellation at 30 deg (dB) | >= 25 | 38.7 | 22.7 | 44.5 | open |
 | main_time | DONE after EN (ns) | <= 2000 | 1579.2 | 1579.2 | 1579.2 | met |
-| cancel_p30 | cancellation at the model's code, 30 deg (dB) | >= 25 | 38.5 | 11.6 | 31.7 | open |
-| cancel_p240 | cancellation at the model's code, 240 deg (dB) | >= 25 | 28.2 | 31.7 | 24.9 | open |
+| cancel_p30 | cancellation at the model's code, 30 deg (dB) | >= 25 | 33.0 | 23.7 | 42.6 | open |
+| cancel_p240 | cancellation at the model's code, 240 deg (dB) | >= 25 | 22.6 | 28.5 | 42.3 | open |
 | search_time | model's search finished (ns) | <= 2000 | 1593.7 | 1593.7 | 1593.7 | met |
-| cancel_mismatch_p30 | as cancel_p30, 5 mismatch samples at tt (dB) | >= 25 | 4.2 worst | | | open |
-| cancel_mismatch_p240 | as cancel_p240, 5 mismatch samples at tt (dB) | >= 25 | -0.8 worst | | | open |
-| cancel_stretch_p30 | as cancel_p30 (dB) | >= 35, tt | 38.5 | | | met (stretch) |
-| cancel_stretch_p240 | as cancel_p240 (dB) | >= 35, tt | 28.2 | | | missed (stretch) |
-| gain | conversion gain, antenna EMF to I output (dB) | >= 24 | 32.18 | 32.26 | 30.72 | met |
-| nf | DSB NF at 1 MHz, .noise estimate (dB) | <= 9 | 5.93 | 6.27 | 6.16 | met |
-| s11 | worst over 860 to 960 MHz (dB) | <= -8 | -16.9 | -14.0 | -19.4 | met |
-| wakeup | EN to settled bias and outputs (ns) | <= 500 | no figure | no figure | no figure | open |
-| power | active power at 915 MHz (mW) | <= 45, tt | 44.09 | | | met |
-| pd_current | supply current with EN low (uA) | <= 2 | 0.84 | 9.77 | 6.79 | open |
-| iip3 | in-band IIP3, BSIM4 caveat (dBm) | >= -10, tt | -32.8 | | | missed (stretch) |
-| lnta_pm | LNTA loop phase margin at -40 / 85 C (deg) | >= 45 | 66.7 / 62.3 | 57.6 / 52.4 | 78.3 / 74.0 | met |
-| tia_pm | TIA differential loop phase margin at -40 / 85 C (deg) | >= 45 | 120.9 / 112.9 | 124.2 / 119.1 | 114.9 / 104.6 | met |
-| cmfb_pm | TIA common-mode loop phase margin at -40 / 85 C (deg) | >= 45 | 84.0 / 74.6 | 86.8 / 79.8 | 78.7 / 66.9 | met |
+| cancel_mismatch_p30 | as cancel_p30, 5 mismatch samples at tt (dB) | >= 25 | 31.5 worst | | | met |
+| cancel_mismatch_p240 | as cancel_p240, 5 mismatch samples at tt (dB) | >= 25 | 21.3 worst | | | open |
+| cancel_stretch_p30 | as cancel_p30 (dB) | >= 35, tt | 33.0 | | | missed (stretch) |
+| cancel_stretch_p240 | as cancel_p240 (dB) | >= 35, tt | 22.6 | | | missed (stretch) |
+| gain | conversion gain, antenna EMF to I output (dB) | >= 24 | 33.03 | 32.00 | 32.07 | met |
+| nf | DSB NF at 1 MHz, .noise estimate (dB) | <= 9 | 6.16 | 6.55 | 6.07 | met |
+| s11 | worst over 860 to 960 MHz (dB) | <= -8 | -18.9 | -15.1 | -21.7 | met |
+| wakeup | EN to settled bias and outputs (ns) | <= 500 | no figure | 240.0 | no figure | open |
+| power | active power at 915 MHz (mW) | <= 45, tt | 42.29 | | | met |
+| pd_current | supply current with EN low (uA) | <= 2 | 0.005 | 0.040 | 0.253 | met |
+| iip3 | in-band IIP3, BSIM4 caveat (dBm) | >= -10, tt | -30.2 | | | missed (stretch) |
+| lnta_pm | LNTA loop phase margin at -40 / 85 C (deg) | >= 45 | 66.9 / 62.4 | 57.8 / 52.5 | 78.5 / 73.9 | met |
+| tia_pm | TIA differential loop phase margin at -40 / 85 C (deg) | >= 45 | 100.1 / 94.3 | 103.8 / 99.8 | 93.7 / 86.5 | met |
+| cmfb_pm | TIA common-mode loop phase margin at -40 / 85 C (deg) | >= 45 | 84.6 / 76.1 | 87.6 / 80.1 | 79.4 / 71.6 | met |
 | bias_startup | end of supply ramp to bias within 2% (ns) | <= 500 | 0 | 0 | 0 | met |
 | model_gain | model against transistors (dB) | <= 1 | not built | | | open |
 | logic_bench, logic_reset | model bench failures, unknowns after reset | 0 | not built | | | open |
@@ -84,11 +81,16 @@ The corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C, high resistors and
 capacitors) and ff (1.89 V, 85 C, low resistors and capacitors). The noise
 figure is an estimate from two .noise runs, because ngspice has no periodic
 noise analysis. The IIP3 figure carries the caveat that BSIM4 gives a false
-IM3 slope near zero drain-source voltage in the mixer switches.
+IM3 slope near zero drain-source voltage in the mixer switches. At tt and
+ff the `wakeup` bench prints no time because the outputs still drift by
+1.0 to 3.5 mV over its last 100 ns, although every bias line is within 2%
+by 253 ns. The block benches at the crossed corners of the specification's
+ranges are in `doc/crossed_corners.rst`.
 
-The whole sign-off run costs about 570 CPU-minutes against the
-architecture's budget of 150, and took 66 minutes on eight cores (Kowtap
-design review of the plan, section 3).
+The sign-off run costs 548.9 CPU-minutes and took 83 minutes on eight cores,
+against the specification's 250 CPU-minutes and 50 minutes (Kowtap design
+review of the plan, section 3). `make test` prints the CPU table of each
+bench.
 
 ## 3. Tools
 
@@ -128,4 +130,4 @@ The folders follow the design flow.
 | `model/` | the search model of the cancel bench |
 | `signoff/` | the configuration, the copy of the locked limits and `pending` |
 | `tests/` | the logic's worked cases and the tests of the measurement code |
-| `doc/` | the design review table, the operating points and the design failure notes |
+| `doc/` | the design review table, the operating points, the crossed corners, the plot of the search and the design failure notes |
