@@ -231,9 +231,10 @@ at tt on the schematic; the figures below name their run.
        search's sign decision)
      - ``signoff sim signoff/kowtap.toml blk_tia --corner tt``
      - ``sign_ok`` = 1: the outputs keep the input's sign through a
-       0.7 mA overload. ``recov_ns`` = 114.3 ns to within 10 mV of the
-       final output, against 60 ns: not met, listed in
-       ``signoff/pending`` as ``tia_overload_recovery``.
+       0.7 mA overload. ``recov_ns`` was 114.3 ns to within 10 mV of the
+       final output in the first cut, against 60 ns. With CF halved and
+       the overload clamps it is 36.6, 47.3 and 50.1 ns at tt, ss and ff
+       (failure note on the TIA's overload recovery).
    * - The divider wakes into one state from two start states (finding 6)
      - ``signoff sim signoff/kowtap.toml blk_lo_gen --corner tt``
      - ``first_edge_diff_ps`` = -0.006 ps between the two start states,
