@@ -11,8 +11,8 @@ BENCHES := system cancel gain noise s11 wakeup power powerdown stability startup
 CORNERS := tt ss ff
 
 # Three runs more than cores. The sign-off starts its runs in the order of the
-# rows, so with one run a core the three system runs would wait for all eight
-# cancel runs and end the whole run about ten minutes later.
+# rows, so with one run a core the three system runs, the longest of the run,
+# would start only once the eight cancel runs had ended.
 JOBS    ?= $(shell echo $$(( $$(nproc) + 3 )))
 
 BENCH   ?= system
