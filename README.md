@@ -13,7 +13,7 @@ successive-approximation search on two StrongARM comparators, within 2 us of
 every wake-up.
 
 This stage of the IP is the whole core on transistors with its search logic,
-calibrating itself from power-down at every corner (section 2). Every figure
+running its calibration from power-down at every corner (section 2). Every figure
 below comes from the schematic (hand-written SPICE with estimated wire loads,
 no layout), simulated in ngspice 45 with the SKY130 models.
 
@@ -41,10 +41,10 @@ worst over the row's runs at that corner. Rows marked open stand in
 `signoff/pending` with their reasons, and a stretch row is printed and gates
 nothing.
 
-The whole receiver calibrates itself from power-down at every corner: DONE
+The whole receiver runs its search from power-down at every corner: DONE
 rises 1579 ns after EN, the first strobe agrees in sign with the carrier
 that the bench extracts after DONE, and the closed loop reaches 38.7 dB at
-tt, 44.5 dB at ff and 22.7 dB at ss. At ss the RF-DAC's axes are skewed and
+tt and 44.5 dB at ff, but only 22.7 dB at ss. At ss the RF-DAC's axes are skewed and
 its range is short in the core, and at 240 degrees the carrier's I component
 lies across the DAC's sign step (see `signoff/pending`). The search at tt is
 plotted in `doc/search_tt.png`, which `doc/plots/search_plot.py` generated
@@ -88,8 +88,9 @@ by 253 ns. The block benches at the crossed corners of the specification's
 ranges are in `doc/crossed_corners.rst`.
 
 The sign-off run costs 548.9 CPU-minutes and took 83 minutes on eight cores,
-against the specification's 250 CPU-minutes and 50 minutes (Kowtap design
-review of the plan, section 3). `make test` prints the CPU table of each
+against the 250 CPU-minutes and 50 minutes that this stage allows and the
+specification's aim of 150 and 30 (Kowtap design review of the plan,
+section 3). `make test` prints the CPU table of each
 bench.
 
 ## 3. Tools
