@@ -31,6 +31,14 @@ axis by four LSB at -20 dBm near the working code.
   0.6 to 1.6 LSB off its neighbours (failure note on the RF-DAC's sign
   step), which the linear model does not know.
 
+The ``system`` run at ss shows the first cause over the whole search. With
+both codes at zero the I output reads about +0.12 V, and as soon as the
+first step sets the Q code to -32 it swings to about -0.95 V. The Q code
+therefore drives the I output harder than the I code does, every I
+decision after the sign says lower, the I code walks from +32 down to -3.5
+and the I output is still about -0.2 V at DONE. The four sign-sign steps
+move one LSB each and cannot cover that distance.
+
 3. Fix
 ------
 
