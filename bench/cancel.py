@@ -4,19 +4,23 @@
 # ============================================================================
 
 """Command bench of the cancel rows: one transient of the core at the corner
-and sample of the run, in three stages.
+and sample of the run, in four stages.
 
   1. no leakage, then a -30 dBm carrier at each phase, code zero and two probe
-     codes: the TIA outputs' offset, the DAC axis vectors, a pilot code for
-     each phase, and last the thresholds of the core's own two comparators
+     codes: the TIA outputs' offset, the DAC axis vectors, a rough pilot code
+     for each phase, and last the thresholds of the core's own two comparators
      (the outputs forced along a slow ramp while the comparators are strobed);
-  2. -20 dBm at each phase at its pilot code, and probe codes around the
-     first pilot: the carrier's own vectors and the local DAC axis vectors;
-  3. -20 dBm at each phase at the code that the search RTL found on those
+  2. -20 dBm at each phase at its rough pilot code, which leaves the outputs
+     a few hundred mV from zero, where the TIA is no longer linear;
+  3. -20 dBm at each phase at the pilot code that corrects the rough one,
+     and probe codes around each pilot: the carrier's own vector and the DAC
+     axis vectors where that carrier is cancelled;
+  4. -20 dBm at each phase at the code that the search RTL found on those
      vectors, offsets and thresholds: the residual.
 
 Between the stages the transient stops and runs this script again, as
-`cancel.py pilot` and `cancel.py search`, which work out the next codes.
+`cancel.py rough`, `cancel.py pilot` and `cancel.py search`, which work out
+the next codes.
 """
 
 import json
@@ -48,12 +52,13 @@ def stages():
     ] + [segments.Segment(f"weak{phase}", PILOT_DBM, phase, 0, 0, coarse=True) for phase in PHASES] + [
         segments.Segment("comparator", None, None, 0, 0, ramp=True),
     ]
-    second = [segments.Segment(f"pilot{phase}", LEAK_DBM, phase, None, None) for phase in PHASES[:1]] + [
-        segments.Segment("probe_i", LEAK_DBM, PHASES[0], None, None),
-        segments.Segment("probe_q", LEAK_DBM, PHASES[0], None, None),
-    ] + [segments.Segment(f"pilot{phase}", LEAK_DBM, phase, None, None) for phase in PHASES[1:]]
-    third = [segments.Segment(f"found{phase}", LEAK_DBM, phase, None, None) for phase in PHASES]
-    return [first, second, third]
+    rough = [segments.Segment(f"rough{phase}", LEAK_DBM, phase, None, None, coarse=True) for phase in PHASES]
+    pilot = []
+    for phase in PHASES:
+        pilot += [segments.Segment(f"pilot{phase}", LEAK_DBM, phase, None, None)] + [
+            segments.Segment(f"probe{phase}_{axis}", LEAK_DBM, phase, None, None, coarse=True) for axis in "iq"]
+    found = [segments.Segment(f"found{phase}", LEAK_DBM, phase, None, None) for phase in PHASES]
+    return [first, rough, pilot, found]
 
 
 def stage_results(folder, number, vdd):
@@ -66,7 +71,8 @@ def stage_results(folder, number, vdd):
 
 
 # baseband vectors of the state file, kept as [real, imaginary]
-VECTORS = ("offset", "thresholds", "axis_i", "axis_q") + tuple(f"leak{phase}" for phase in PHASES)
+VECTORS = ("offset", "thresholds", "axis_i", "axis_q") + tuple(f"{name}{phase}{axis}" for phase in PHASES
+                                          for name, axis in (("leak", ""), ("axis", "_i"), ("axis", "_q")))
 
 
 def save_state(folder, state):
@@ -109,43 +115,57 @@ def run_search(folder, leakage, offset, thresholds, axis_i, axis_q):
 # Steps inside the transient
 # ----------------------------------------------------------------------------
 
-def pilot_step(folder, vdd):
+def rough_step(folder, vdd):
     weak = stage_results(folder, 0, vdd)
     offset = weak["offset"]
     axis_i = (weak["axis_i"] - offset) / PROBE_LSB
     axis_q = (weak["axis_q"] - offset) / PROBE_LSB
     scale = 10 ** ((LEAK_DBM - PILOT_DBM) / 20)
-    pilots = {phase: measure.cancelling_levels(offset + scale * (weak[f"weak{phase}"] - offset), axis_i, axis_q)
-              for phase in PHASES}
-    pilot_i, pilot_q = pilots[PHASES[0]]
-    step_i = -PROBE_LSB if pilot_i > 0 else PROBE_LSB
-    step_q = -PROBE_LSB if pilot_q > 0 else PROBE_LSB
-    levels = {f"pilot{phase}": pilots[phase] for phase in PHASES}
-    levels["probe_i"] = (pilot_i + step_i, pilot_q)
-    levels["probe_q"] = (pilot_i, pilot_q + step_q)
-    write_codes(folder, 0, levels, vdd)
-    save_state(folder, {"offset": offset, "thresholds": weak["comparator"], "step_i": step_i, "step_q": step_q,
-                        **{f"pilot{phase}": list(pilots[phase]) for phase in PHASES}})
+    rough = {phase: measure.cancelling_levels(offset + scale * (weak[f"weak{phase}"] - offset), axis_i, axis_q)
+             for phase in PHASES}
+    write_codes(folder, 0, {f"rough{phase}": rough[phase] for phase in PHASES}, vdd)
+    save_state(folder, {"offset": offset, "thresholds": weak["comparator"], "axis_i": axis_i, "axis_q": axis_q,
+                        **{f"rough{phase}": list(rough[phase]) for phase in PHASES}})
+
+
+def pilot_step(folder, vdd):
+    state = load_state(folder)
+    strong = stage_results(folder, 1, vdd)
+    levels = {}
+    for phase in PHASES:
+        rough_i, rough_q = state[f"rough{phase}"]
+        move_i, move_q = measure.cancelling_levels(strong[f"rough{phase}"] - state["offset"],
+                                                   state["axis_i"], state["axis_q"], whole=False)
+        pilot_i = max(-measure.FULL_SCALE, min(measure.FULL_SCALE, round(rough_i + move_i)))
+        pilot_q = max(-measure.FULL_SCALE, min(measure.FULL_SCALE, round(rough_q + move_q)))
+        step_i = -PROBE_LSB if pilot_i > 0 else PROBE_LSB
+        step_q = -PROBE_LSB if pilot_q > 0 else PROBE_LSB
+        levels[f"pilot{phase}"] = (pilot_i, pilot_q)
+        levels[f"probe{phase}_i"] = (pilot_i + step_i, pilot_q)
+        levels[f"probe{phase}_q"] = (pilot_i, pilot_q + step_q)
+        state[f"step{phase}"] = [step_i, step_q]
+        state[f"pilot{phase}"] = [pilot_i, pilot_q]
+    write_codes(folder, 1, levels, vdd)
+    save_state(folder, state)
 
 
 def search_step(folder, vdd):
     state = load_state(folder)
-    strong = stage_results(folder, 1, vdd)
-    first = PHASES[0]
-    axis_i = (strong["probe_i"] - strong[f"pilot{first}"]) / state["step_i"]
-    axis_q = (strong["probe_q"] - strong[f"pilot{first}"]) / state["step_q"]
+    strong = stage_results(folder, 2, vdd)
     levels, search_times = {}, []
     for phase in PHASES:
-        leakage = measure.leakage_vector(strong[f"pilot{phase}"] - state["offset"], *state[f"pilot{phase}"],
-                                         axis_i, axis_q)
+        pilot = strong[f"pilot{phase}"]
+        step_i, step_q = state[f"step{phase}"]
+        axis_i = (strong[f"probe{phase}_i"] - pilot) / step_i
+        axis_q = (strong[f"probe{phase}_q"] - pilot) / step_q
+        leakage = measure.leakage_vector(pilot - state["offset"], *state[f"pilot{phase}"], axis_i, axis_q)
         level_i, level_q, search_ns = run_search(folder, leakage, state["offset"], state["thresholds"],
                                                  axis_i, axis_q)
         levels[f"found{phase}"] = (level_i, level_q)
-        state[f"leak{phase}"] = leakage
+        state.update({f"leak{phase}": leakage, f"axis{phase}_i": axis_i, f"axis{phase}_q": axis_q})
         search_times.append(search_ns)
-    write_codes(folder, 1, levels, vdd)
-    state.update({"axis_i": axis_i, "axis_q": axis_q, "search_ns": max(search_times),
-                  **{name: list(value) for name, value in levels.items()}})
+    write_codes(folder, 2, levels, vdd)
+    state.update({"search_ns": max(search_times), **{name: list(value) for name, value in levels.items()}})
     save_state(folder, state)
 
 
@@ -156,15 +176,19 @@ def search_step(folder, vdd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    for stale in [STATE] + [f"stage{number}.{kind}" for number in range(3) for kind in ("txt", "raw")]:
+    for stale in [STATE] + [f"stage{number}.{kind}" for number in range(4) for kind in ("txt", "raw")]:
         (folder / stale).unlink(missing_ok=True)
-    steps = [f"python3 {Path(__file__).resolve()} pilot", f"python3 {Path(__file__).resolve()} search"]
+    steps = [f"python3 {Path(__file__).resolve()} {step}" for step in ("rough", "pilot", "search")]
     found = segments.run(folder, "cancel", stages(), steps, vdd)
     state = load_state(folder)
-    axis_i, axis_q = state["axis_i"], state["axis_q"]
 
+    skews = {}
     for phase in PHASES:
         leakage, residual = state[f"leak{phase}"], found[f"found{phase}"]
+        axis_i, axis_q = state[f"axis{phase}_i"], state[f"axis{phase}_q"]
+        skews[phase] = math.degrees(math.atan2((axis_q / axis_i).imag, (axis_q / axis_i).real))
+        print(f"rough_p{phase}_i = {state[f'rough{phase}'][0]}")
+        print(f"rough_p{phase}_q = {state[f'rough{phase}'][1]}")
         print(f"pilot_p{phase}_i = {state[f'pilot{phase}'][0]}")
         print(f"pilot_p{phase}_q = {state[f'pilot{phase}'][1]}")
         print(f"code_p{phase}_i = {state[f'found{phase}'][0]}")
@@ -173,22 +197,25 @@ def main():
         print(f"leak_p{phase}_deg = {math.degrees(math.atan2(leakage.imag, leakage.real)):.3f}")
         print(f"residual_p{phase}_mv = {1e3 * abs(residual):.4f}")
         print(f"span_p{phase}_lsb = {measure.span_lsb(leakage, axis_i, axis_q):.3f}")
+        print(f"lsb_p{phase}_i_mv = {1e3 * abs(axis_i):.4f}")
+        print(f"lsb_p{phase}_q_mv = {1e3 * abs(axis_q):.4f}")
+        print(f"axis_i_p{phase}_deg = {math.degrees(math.atan2(axis_i.imag, axis_i.real)):.3f}")
+        print(f"axis_skew_p{phase}_deg = {skews[phase]:.3f}")
         print(f"cancellation_p{phase}_db = {measure.cancellation_db(leakage, residual):.4f}")
     offset, thresholds = state["offset"], state["thresholds"]
     print(f"offset_i_mv = {1e3 * offset.real:.4f}")
     print(f"offset_q_mv = {1e3 * offset.imag:.4f}")
     print(f"threshold_i_mv = {1e3 * thresholds.real:.4f}")
     print(f"threshold_q_mv = {1e3 * thresholds.imag:.4f}")
-    print(f"lsb_i_mv = {1e3 * abs(axis_i):.4f}")
-    print(f"lsb_q_mv = {1e3 * abs(axis_q):.4f}")
-    print(f"axis_skew_deg = {math.degrees(math.atan2((axis_q / axis_i).imag, (axis_q / axis_i).real)):.3f}")
+    farthest = max(skews.values(), key=lambda skew: abs(skew - 90))
+    print(f"axis_skew_deg = {farthest:.3f}")
     print(f"search_ns = {state['search_ns']:.3f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
-    steps = {"pilot": pilot_step, "search": search_step}
+    steps = {"rough": rough_step, "pilot": pilot_step, "search": search_step}
     try:
         if len(sys.argv) > 1:
             if sys.argv[1] not in steps:

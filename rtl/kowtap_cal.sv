@@ -28,16 +28,16 @@ module kowtap_cal #(
     // Schedule
     // ------------------------------------------------------------------------
 
-    localparam int SAR_STEPS   = 7;
-    localparam int TRACK_STEPS = 4;
+    // Eleven decisions, each on a step of three cycles. The first ten move
+    // each axis by STEP_LSB against its comparator's sign; the eleventh moves
+    // it by half an LSB and raises HALF.
+    localparam int DECISIONS   = 11;
     localparam int STEP_CYCLES = 3;
 
-    localparam logic [5:0] SAR_START   = 6'(WAIT_CYCLES);
-    localparam logic [5:0] TRACK_START = 6'(WAIT_CYCLES + SAR_STEPS * STEP_CYCLES);
-    localparam logic [5:0] SEARCH_END  = 6'(WAIT_CYCLES + (SAR_STEPS + TRACK_STEPS) * STEP_CYCLES);
-    localparam logic [1:0] LAST_PHASE  = 2'(STEP_CYCLES - 1);
-    localparam logic [2:0] LAST_SAR    = 3'(SAR_STEPS - 1);
-    localparam logic [2:0] LAST_TRACK  = 3'(TRACK_STEPS - 1);
+    localparam logic [5:0] SEARCH_START = 6'(WAIT_CYCLES);
+    localparam logic [5:0] SEARCH_END   = 6'(WAIT_CYCLES + DECISIONS * STEP_CYCLES);
+    localparam logic [1:0] LAST_PHASE   = 2'(STEP_CYCLES - 1);
+    localparam logic [3:0] LAST_STEP    = 4'(DECISIONS - 1);
 
     // ------------------------------------------------------------------------
     // Enable synchroniser
@@ -80,32 +80,36 @@ module kowtap_cal #(
             return level > 0 ? {1'b0, 6'(level - 8'sd1)} : {1'b1, 6'(-level)};
     endfunction
 
-    function automatic logic signed [7:0] step_level(input logic signed [7:0] level, input logic up);
-        if (up)
-            return level == 8'sd63 ? level : level + 8'sd1;
-        else
-            return level == -8'sd63 ? level : level - 8'sd1;
+    // Steps of a redundant binary search. Each step is less than the sum of
+    // the steps after it, so a decision that the other axis misled while it
+    // was still far off is repaired by the later steps. A plain halving
+    // search cannot recover a wrong sign, which left carriers near either
+    // axis at 20 dB once the DAC's axes turned by 10 to 17 degrees.
+    function automatic logic signed [7:0] step_lsb(input logic [3:0] index);
+        case (index)
+            4'd0:    return 8'sd32;
+            4'd1:    return 8'sd20;
+            4'd2:    return 8'sd12;
+            4'd3:    return 8'sd8;
+            4'd4:    return 8'sd5;
+            4'd5:    return 8'sd3;
+            4'd6:    return 8'sd2;
+            default: return 8'sd1;
+        endcase
     endfunction
 
-    // SAR step 0 takes the sign and sets the MSB trial. Each later step keeps
-    // its trial bit while the residual still points the way the sign did, and
-    // sets the next trial bit.
-    function automatic logic signed [7:0] sar_level(
+    function automatic logic signed [7:0] move(
         input logic signed [7:0] level,
-        input logic              positive,
-        input logic              cmp,
-        input logic [2:0]        index
+        input logic              up,
+        input logic [3:0]        index
     );
-        logic [5:0] magnitude;
-        logic [5:0] trial;
-        if (index == 0)
-            return cmp ? 8'sd32 : -8'sd32;
-        trial     = 6'b100000 >> (index - 1);
-        magnitude = level < 0 ? 6'(-level) : 6'(level);
-        if (cmp != positive)
-            magnitude = magnitude & ~trial;
-        magnitude = magnitude | (trial >> 1);
-        return positive ? 8'(magnitude) : -8'(magnitude);
+        logic signed [8:0] moved;
+        moved = up ? 9'(level) + 9'(step_lsb(index)) : 9'(level) - 9'(step_lsb(index));
+        if (moved > 9'sd63)
+            return 8'sd63;
+        if (moved < -9'sd63)
+            return -8'sd63;
+        return 8'(moved);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -114,17 +118,14 @@ module kowtap_cal #(
 
     logic [5:0] cycle;
     logic [1:0] phase;
-    logic [2:0] step;
+    logic [3:0] step;
     logic       searching;
-    logic       tracking;
     logic       finished;
     logic       decide;
     logic       strobe_next;
 
     logic signed [7:0] level_i;
     logic signed [7:0] level_q;
-    logic              positive_i;
-    logic              positive_q;
     logic [6:0]        search_code_i;
     logic [6:0]        search_code_q;
     logic              search_half;
@@ -132,23 +133,15 @@ module kowtap_cal #(
     logic signed [7:0] next_i;
     logic signed [7:0] next_q;
 
-    assign searching = cycle >= SAR_START && cycle < TRACK_START;
-    assign tracking  = cycle >= TRACK_START && cycle < SEARCH_END;
+    assign searching = cycle >= SEARCH_START && cycle < SEARCH_END;
     assign finished  = cycle == SEARCH_END;
-    assign decide    = (searching || tracking) && phase == LAST_PHASE;
+    assign decide    = searching && phase == LAST_PHASE;
 
     // STROBE is a flop of its own, so the comparators never see a decoder glitch
-    assign strobe_next = (searching || tracking) && phase == LAST_PHASE - 2'd1;
+    assign strobe_next = searching && phase == LAST_PHASE - 2'd1;
 
-    always_comb begin
-        if (searching) begin
-            next_i = sar_level(level_i, positive_i, cmp_i, step);
-            next_q = sar_level(level_q, positive_q, cmp_q, step);
-        end else begin
-            next_i = step_level(level_i, cmp_i);
-            next_q = step_level(level_q, cmp_q);
-        end
-    end
+    assign next_i = move(level_i, cmp_i, step);
+    assign next_q = move(level_q, cmp_q, step);
 
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
@@ -157,8 +150,6 @@ module kowtap_cal #(
             step          <= '0;
             level_i       <= '0;
             level_q       <= '0;
-            positive_i    <= 1'b1;
-            positive_q    <= 1'b1;
             search_code_i <= '0;
             search_code_q <= '0;
             search_half   <= 1'b0;
@@ -167,25 +158,13 @@ module kowtap_cal #(
             strobe <= en_core && !manual && !finished && strobe_next;
             if (en_core && !manual && !finished) begin
                 cycle <= cycle + 6'd1;
-                if (searching || tracking)
+                if (searching)
                     phase <= phase == LAST_PHASE ? 2'd0 : phase + 2'd1;
 
-                if (decide && searching) begin
-                    if (step == 0) begin
-                        positive_i <= cmp_i;
-                        positive_q <= cmp_q;
-                    end
-                    level_i       <= next_i;
-                    level_q       <= next_q;
-                    search_code_i <= whole_code(next_i);
-                    search_code_q <= whole_code(next_q);
-                    step          <= step == LAST_SAR ? 3'd0 : step + 3'd1;
-                end
-
-                // Whole LSB steps with HALF low; the last decision moves half an
-                // LSB and raises HALF, so the code ends on the nearer mid-rise level.
-                if (decide && tracking) begin
-                    if (step == LAST_TRACK) begin
+                // The last decision moves half an LSB and raises HALF, so the
+                // code ends on the nearer mid-rise level.
+                if (decide) begin
+                    if (step == LAST_STEP) begin
                         search_code_i <= half_code(level_i, cmp_i);
                         search_code_q <= half_code(level_q, cmp_q);
                         search_half   <= 1'b1;
@@ -195,7 +174,7 @@ module kowtap_cal #(
                         search_code_i <= whole_code(next_i);
                         search_code_q <= whole_code(next_q);
                     end
-                    step <= step + 3'd1;
+                    step <= step + 4'd1;
                 end
             end
         end

@@ -142,6 +142,18 @@ module kowtap_cal_tb;
         expect_code("32.6 and 19.6 LSB with 3 degrees of skew", 0.5);
         idle();
 
+        // Carrier near the Q axis with the DAC's axes turned by 15 degrees:
+        // the first I decision sees none of the Q code's pull on I
+        start(8.0, 55.0, -0.268, 0.0, 0.0);
+        search(edges);
+        expect_code("8.0 and 55.0 LSB with the axes turned by 15 degrees", 0.5);
+        idle();
+
+        start(-2.5, -46.0, -0.268, 0.0, 0.0);
+        search(edges);
+        expect_code("-2.5 and -46.0 LSB with the axes turned by 15 degrees", 0.5);
+        idle();
+
         // Full scale on one axis
         start(63.3, 2.2, 0.0, 0.0, 0.0);
         search(edges);
