@@ -108,6 +108,10 @@ Xrq2     qa         qb         VSS                   sky130_fd_pr__res_high_po w
 Xrq3     qb         xr_sense   VSS                   sky130_fd_pr__res_high_po w=0.35 l=96.5
 Xrq4     xr_sense   xr_foot    VSS                   sky130_fd_pr__res_high_po w=0.35 l=96.5
 Xmqf     xr_foot    wake       VSS        VSS        sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Speed-up capacitor, a third of the tap's 75 fF, mostly the gate of Xma1.
+* At 400 k the tap alone lags the replica by up to 6 mV (24 mV at the
+* replica), which left the loop unsettled when the wake ends.
+Xcq      xr         xr_sense                         sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * NMOS gate straight from IB_LNTA, past the 9 ns of Xrbn. LVT, since it passes
 * 0.84 V with only VDD on its gate at ss.
@@ -119,13 +123,15 @@ Xmgb     IB         wake       gn         VSS        sky130_fd_pr__nfet_01v8_lvt
 Xmdn     gp         diode      xr         VSS        sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xmdp     gp         diode_b    xr         VDD        sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16
 
-* X held at VDD/2 through 300 ohm over the same time, since the pair has no
-* current to move it from where it floated. The switches add a few tens of
-* ohms to the two 500-ohm arms.
-Xmht     hold_top   diode_b    VDD        VDD        sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=10.15 pd=64.9 ps=75.5
+* X held at VDD/2 through 300 ohm for the whole wake. The pair has no
+* current to move X from where it floated, and the diode phase leaves the
+* PMOS gate up to 26 mV off (ss), which would pull X 120 mV away before the
+* loop on the replica has corrected it. The switches add a few tens of ohms
+* to the two 500-ohm arms.
+Xmht     hold_top   wake_b     VDD        VDD        sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=10.15 pd=64.9 ps=75.5
 Xrht     hold_top   x          VSS                   sky130_fd_pr__res_high_po w=5.73 l=7.6
 Xrhb     x          hold_bot   VSS                   sky130_fd_pr__res_high_po w=5.73 l=7.6
-Xmhb     hold_bot   diode      VSS        VSS        sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16
+Xmhb     hold_bot   wake       VSS        VSS        sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16
 
 * ----------------------------------------------------------------------------
 * Wake-up timing
@@ -136,7 +142,7 @@ Xmen     en_d       en_b       VSS        VSS        sky130_fd_pr__nfet_01v8 w=0
 
 * diode ramp, 38 ns at tt and 55 ns at ss. It must outlast the arrival of
 * IB_LNTA (about 40 ns at ss), or the loop sees a replica without current.
-Xrt1     en_d       ramp1      VSS                   sky130_fd_pr__res_high_po w=0.35 l=36.6
+Xrt1     en_d       ramp1      VSS                   sky130_fd_pr__res_high_po w=0.35 l=38.3
 Xct1     ramp1      VSS                              sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 Xmr1     ramp1      en_b       VSS        VSS        sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xi1p     run1       ramp1      VDD        VDD        sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -149,7 +155,7 @@ Xd3p     diode      diode_b    VDD        VDD        sky130_fd_pr__pfet_01v8 w=4
 Xd3n     diode      diode_b    VSS        VSS        sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wake ramp, 80 ns at tt and 107 ns at ss
-Xrt2     en_d       ramp2      VSS                   sky130_fd_pr__res_high_po w=0.35 l=99
+Xrt2     en_d       ramp2      VSS                   sky130_fd_pr__res_high_po w=0.35 l=97.1
 Xct2     ramp2      VSS                              sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 Xmr2     ramp2      en_b       VSS        VSS        sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xi2p     run2       ramp2      VDD        VDD        sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

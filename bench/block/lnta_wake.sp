@@ -140,6 +140,11 @@ let diode_end_ns = (t_diode - ten)*1e9
 let wake_end_ns = (t_wake - ten)*1e9
 print diode_end_ns wake_end_ns
 
+* X at the end of the wake, before the loop returns to it
+let trim_from = t_wake - 6e-9
+let trim_to = t_wake - 1e-9
+meas tran x_wake avg v(x) from=$&trim_from to=$&trim_to
+
 meas tran x_final avg v(x) from=$&from to=$&tstop
 meas tran x_early avg v(x) from=$&early_from to=$&early_to
 let band = 0.02*x_final
@@ -160,7 +165,8 @@ if abs(x_final - x_early) gt band/4
   echo "note: X still moves at the end of the run, so no settling time is printed"
   print x_final
 else
-  print x_final x_settle_ns x_dev_mv
+  let x_trim_mv = (x_wake - x_final)*1e3
+  print x_final x_settle_ns x_dev_mv x_trim_mv
 end
 .endc
 
