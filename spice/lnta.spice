@@ -108,10 +108,10 @@ Xrq2     qa         qb         VSS                   sky130_fd_pr__res_high_po w
 Xrq3     qb         xr_sense   VSS                   sky130_fd_pr__res_high_po w=0.35 l=96.5
 Xrq4     xr_sense   xr_foot    VSS                   sky130_fd_pr__res_high_po w=0.35 l=96.5
 Xmqf     xr_foot    wake       VSS        VSS        sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Speed-up capacitor, a third of the tap's 75 fF, mostly the gate of Xma1.
-* At 400 k the tap alone lags the replica by up to 6 mV (24 mV at the
-* replica), which left the loop unsettled when the wake ends.
-Xcq      xr         xr_sense                         sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* Speed-up capacitor, about a fifth of the tap's 75 fF (mostly the gate of
+* Xma1). Without it the 400 k tap lags a quarter of the replica by up to
+* 6 mV at tt. A full third leads it by 8 mV at ss.
+Xcq      xr         xr_sense                         sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * NMOS gate straight from IB_LNTA, past the 9 ns of Xrbn. LVT, since it passes
 * 0.84 V with only VDD on its gate at ss.

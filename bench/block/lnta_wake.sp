@@ -61,6 +61,11 @@ Xlna  vddl  0     en rfin x ib lnta
 Cdac  x     0     0.4p
 Cw_x  x     0     60f
 
+* RF-DAC dump node, which follows X through 300 ohm
+Xrdx  dump  x     0     sky130_fd_pr__res_high_po w=5.73 l=3.91
+Xcd1  dump  0     sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+Xcd2  dump  0     sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+
 * ----------------------------------------------------------------------------
 * Mixer and TIA inputs
 * ----------------------------------------------------------------------------
