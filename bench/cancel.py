@@ -14,7 +14,9 @@ and sample of the run, in four stages.
      a few hundred mV from zero, where the TIA is no longer linear;
   3. -20 dBm at each phase at the pilot code that corrects the rough one,
      and probe codes around each pilot: the carrier's own vector and the DAC
-     axis vectors where that carrier is cancelled;
+     axis vectors where that carrier is cancelled. A probe needs the full
+     segment: at ss, 60 ns probes read the axes 62 degrees apart where
+     100 ns probes read 83;
   4. -20 dBm at each phase at the code that the search RTL found on those
      vectors, offsets and thresholds: the residual.
 
@@ -56,7 +58,7 @@ def stages():
     pilot = []
     for phase in PHASES:
         pilot += [segments.Segment(f"pilot{phase}", LEAK_DBM, phase, None, None)] + [
-            segments.Segment(f"probe{phase}_{axis}", LEAK_DBM, phase, None, None, coarse=True) for axis in "iq"]
+            segments.Segment(f"probe{phase}_{axis}", LEAK_DBM, phase, None, None) for axis in "iq"]
     found = [segments.Segment(f"found{phase}", LEAK_DBM, phase, None, None) for phase in PHASES]
     return [first, rough, pilot, found]
 
