@@ -225,6 +225,9 @@ xmpqd VDD VSS LOD270 LOD90 posq negq wpq rfdac_mux
 xmpqx VDD VSS LODB270 LODB90 posq negq wpqb rfdac_mux
 
 * arrays
+* X sees 0.61 to 1.01 pF of the DAC at code 0 and 0.73 to 1.00 pF at full
+* scale (small signal at 915 MHz, tt, either window state), above the 0.4 pF
+* that the architecture allows.
 xni VDD VSS X dump IB  wnib wni bi5 bi4 bi3 bi2 bi1 bi0 bh
 + bi5b bi4b bi3b bi2b bi1b bi0b bhb rfdac_sink
 xpi VDD VSS X dump vbp wpib wpi bi5b bi4b bi3b bi2b bi1b bi0b bhb

@@ -40,7 +40,8 @@ xlo   vdd 0 en lo2x lo0 lo90 lo180 lo270 lod0 lod90 lod180 lod270
 + lodb0 lodb90 lodb180 lodb270 lo_gen
 xlnta vdd 0 en rfin x ib_lnta lnta
 Vdac  x xd 0
-xdac  vdd 0 en xd ib_dac ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0 half
+Vddac vdd vdd_dac 0
+xdac  vdd_dac 0 en xd ib_dac ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0 half
 + lod0 lod90 lod180 lod270 lodb0 lodb90 lodb180 lodb270 rfdac
 xmix  0 x bbip bbin bbqp bbqn lo0 lo90 lo180 lo270 mixer
 
@@ -139,7 +140,7 @@ Rhalf half_d half 500
 
 .control
 set num_threads=1
-save i(Vbb1) i(Vbb2) i(Vbb3) i(Vbb4) i(Vdac) v(lo0) v(lo90) v(x)
+save i(Vbb1) i(Vbb2) i(Vbb3) i(Vbb4) i(Vdac) i(Vddac) v(lo0) v(lo90) v(x)
 tran 20p 361.891n 0 20p
 rusage all
 let di = i(Vbb1) - i(Vbb2)
@@ -181,6 +182,8 @@ meas tran qp6_q avg dq from=314.404n to=323.148n
 meas tran x_level avg v(x) from=51.257n to=60.000n
 meas tran carrier_i avg di from=353.148n to=361.891n
 meas tran carrier_q avg dq from=353.148n to=361.891n
+meas tran idd_small avg i(Vddac) from=51.257n to=60.000n
+meas tran idd_large avg i(Vddac) from=153.716n to=162.459n
 
 * Steps per LSB as complex vectors (I output real, Q output imaginary), in uA.
 * A positive code drives its output negative, so a step is the output at
@@ -246,6 +249,11 @@ print zero_error_i_lsb zero_error_q_lsb zero_step_error_lsb x_level_v
 let carrier_ua = sqrt(carrier_i^2 + carrier_q^2) * 1e6
 let span_lsb = carrier_ua / ((mag(axis_i_small) + mag(axis_q_small)) / 2)
 print carrier_ua span_lsb
+
+* RF-DAC supply current at I codes 6 and 62
+let idd_dac_small_ua = idd_small * 1e6
+let idd_dac_large_ua = idd_large * 1e6
+print idd_dac_small_ua idd_dac_large_ua
 
 * Timing of the DAC current at X against the mixer window of its axis, at
 * code 62: the lead of the current's fundamental over the window centre.
