@@ -100,7 +100,7 @@ code 6 is listed below in uA (``blk_rfdac``, schematic).
 =====================================  ============  ============  ============
 Schematic                              ss            tt            ff
 =====================================  ============  ============  ============
-cancel capacitors (kept)               not run       2349          2747
+cancel capacitors (kept)               1882          2349          2747
 attempt 1                              1884          2372          2825
 attempt 2                              1893          2391          2794
 =====================================  ============  ============  ============
