@@ -55,8 +55,10 @@ save v(en) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 + v(xcore.xtiaq.nbias) v(xcore.xtiaq.nbias_ref) v(xcore.xtiaq.ctl) v(xcore.xtiaq.tail) v(xcore.xtiaq.cmtail)
 + v(xcore.bbip) v(xcore.bbin) v(xcore.bbqp) v(xcore.bbqn) v(xcore.xmix.y)
 
-* 40 ps steps, as in the gain bench; the wake-up is read to a few ns
-tran 40p $&tstop 0 40p
+* 25 ps steps, as in the system bench. At 40 ps the step's truncation error
+* made the TIA outputs wander by 3.6 mV over 100 ns at ff, which the post
+* script reads as a line still moving.
+tran 25p $&tstop 0 25p
 rusage all
 shell sh $ROOT/bench/cpu_seconds.sh
 wrdata wake_tran.txt v(en) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
