@@ -27,14 +27,28 @@ the mixer, the TIA inputs follow X, and they return through RF, so the
 outputs drift by a few millivolts for a few hundred nanoseconds.
 
 3. Fix
-------
+-----
 
-Not built. The replica's level during the wake must match X's within a few
-millivolts, for example by giving the replica the same drain load as X, so
-that nothing is left for the loop to trim once the wake phase ends.
+Two causes were found and both are repaired.
+
+1. The LNTA's X trim. The LNTA now holds X at half the supply through its
+   whole wake, not only through its diode phase, and a small capacitor
+   speeds up the replica's sense tap (failure note on the LNTA's X trim
+   after its wake). The trim at the end of the wake phase fell from 20.6
+   to 9.8 mV at tt, from -16.1 to -4.0 mV at ss and from -4.9 to 0.8 mV
+   at ff (``blk_lnta_wake``, schematic). With it the ``wakeup`` bench at
+   tt gives 249.1 ns, set by the RF-DAC's PMOS gate line (``signoff sim``
+   run at tt on commit 00b5e07, schematic).
+2. The bench's own step. At ff the four outputs still wandered by up to
+   3.6 mV over the last 100 ns after that fix, in both directions and
+   with a period of about 100 ns. The same deck at a 25 ps step instead of
+   40 ps gave flat outputs and 252.7 ns (scratch run of the bench's deck
+   at ff, schematic), so the wander was the step's truncation error. The
+   bench now runs at 25 ps, as the system bench does, which costs about
+   14% more CPU time.
 
 4. Evidence
 -----------
 
-The ``wakeup`` runs at tt, ss and ff of the sign-off run (post script
-output, ``settle_*`` lines and the notes on the outputs still moving).
+The ``wakeup`` rows of the sign-off run of ``make test`` (README, results
+table).

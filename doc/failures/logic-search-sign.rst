@@ -51,3 +51,7 @@ leaves 13 mV against 265 mV at 30 degrees. The same phase sweep gives
 34 dB or more at tt, ff and in every mismatch sample. At ss the 0 and 15
 degree cases give 25.3 and 23.9 dB, because the short I step at ss puts
 that carrier beyond full scale (note on the carrier span).
+
+On transistors the system bench with this search reaches 37.2 dB at ss,
+against 22.7 dB with the first cut's, and 39.4 dB at tt (``signoff sim``
+of ``system`` on commit 00b5e07, schematic).
