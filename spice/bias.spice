@@ -37,12 +37,12 @@ Xmst     pb         start      VSS        VSS        sky130_fd_pr__nfet_01v8 w=1
 * LNTA output
 * ----------------------------------------------------------------------------
 
-* 1.17 mA at tt into the LNTA replica. A copy of the core's long PMOS would
+* 0.89 mA at tt into the LNTA replica. A copy of the core's long PMOS would
 * load pb with about 30 pF, so the core is copied through an NMOS leg at
 * twice its current into a 1 um PMOS stage.
 Xmnl     lnta_gate  nb         VSS        VSS        sky130_fd_pr__nfet_01v8 w=34 l=2.5 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16
 Xmpd     lnta_gate  lnta_gate  VDD        VDD        sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-Xmpl     IB_LNTA    lnta_gate  VDD        VDD        sky130_fd_pr__pfet_01v8 w=500 l=1 nf=25 ad=69.6 as=75.4 pd=486.96 ps=527.54
+Xmpl     IB_LNTA    lnta_gate  VDD        VDD        sky130_fd_pr__pfet_01v8 w=380 l=1 nf=19 ad=52.2 as=58 pd=365.22 ps=405.8
 
 * ----------------------------------------------------------------------------
 * Reference divider

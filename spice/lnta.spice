@@ -33,10 +33,10 @@ Cbpf     x          VSS                              0.8p
 * NMOS bias from replica
 * ----------------------------------------------------------------------------
 
-* Eight of the 6 um fingers of Xmn, in the same strip order, so the pair
+* Six of the 6 um fingers of Xmn, in the same strip order, so the pair
 * shares its short-channel and width effects. Their threshold mismatch moves
-* the LNTA current by 1.8% (sigma), the replica's share being 1.6%.
-Xmr      IB         IB         VSS        VSS        sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* the LNTA current by 2.0% (sigma), the replica's share being 1.9%.
+Xmr      IB         IB         VSS        VSS        sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 * keeps RF from the gate off the bias line, bottom plate on VSS
 Xcdec    IB         VSS                              sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * 5 k with 1.7 pF, 9 ns
