@@ -1,13 +1,6 @@
-.. ========================================  ===========  =============
-Block                                     Budget (mW)  Measured (mW)
-========================================  ===========  =============
-LNTA                                      9.0          not split
-RF-DAC at the calibrated code             6.0          not split
-TIAs, two                                 10.8         not split
-LO generator and drivers                  10.0         not split
-Bias, common-mode reference, comparators  1.0          not split
-Total                                     36.8         41.86
-========================================  ===========  =============
+.. ===========================================================================
+.. power.rst    Active supply power of each block
+.. ===========================================================================
 
 =================================
 Kowtap active power by block
@@ -35,16 +28,16 @@ The table below gives the plan's budget by block and the measured power.
 The split of this schematic by block has not been read yet, because its
 ``power_blocks`` run did not finish within the bench's 45 minutes.
 
-==============================================  ===========  ===========
-Block                                           Budget (mW)  Measured (mW)
-==============================================  ===========  ===========
-LNTA                                            9.0          not split
-RF-DAC at the calibrated code                   6.0          not split
-TIAs, two                                       10.8         not split
-LO generator and drivers                        10.0         not split
-Bias, common-mode reference, comparators        1.0          not split
-Total                                           36.8         41.86
-==============================================  ===========  ===========
+========================================  ===========  =============
+Block                                     Budget (mW)  Measured (mW)
+========================================  ===========  =============
+LNTA                                      9.0          not split
+RF-DAC at the calibrated code             6.0          not split
+TIAs, two                                 10.8         not split
+LO generator and drivers                  10.0         not split
+Bias, common-mode reference, comparators  1.0          not split
+Total                                     36.8         41.86
+========================================  ===========  =============
 
 The total is from the ``power`` bench at tt on the same schematic, against
 the 45 mW limit and the 42.0 mW that leaves 3 mW for the corners.
