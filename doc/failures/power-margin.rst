@@ -69,6 +69,10 @@ nf_dsb_db                      ``noise``, tt          6.158        6.131
 gain_mix_914                   ``noise``, tt          0.03045      0.03062
 =============================  =====================  ===========  ===========
 
+IB_LNTA still arrives well inside the LNTA's diode phase. ``blk_bias`` at
+ss gives 510.6 uA, settle_lnta_ns of 109.6 and gn_settle_ns of 35.4, against
+a diode phase that ends 54.3 ns after EN.
+
 The ss settling time is 0.6 ns longer and the trims differ by 0.1 and
 0.2 mV, about as much as the finger width of the mirror alone moves them
 (the 375 um variant gave 42.80 and 107.62 ns and 10.00 and -4.04 mV).
