@@ -41,7 +41,9 @@ Two other cuts were simulated and dropped:
   still moved by up to 1.23 mV over the last 100 ns against the 1 mV that
   the bench allows, where the design before the fix moved 0.96 mV. The
   drift is the one described in the note on core outputs still drifting
-  after the wake-up, and it is this close to its limit in every variant.
+  after the wake-up. It ranged from 0.60 to 1.23 mV between designs whose
+  LNTA wake figures differ by tenths of a millivolt, so it remains a hazard
+  for the ``wakeup`` row.
 
 4. Evidence
 -----------
