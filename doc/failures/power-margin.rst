@@ -69,6 +69,7 @@ settle_ib_lnta                 ``wakeup``, tt         40.27        40.10
 largest TIA output drift (mV)  ``wakeup``, tt         0.96         0.60
 nf_dsb_db                      ``noise``, tt          6.158        6.131
 gain_mix_914                   ``noise``, tt          0.03045      0.03062
+conv_gain_db                   ``gain``, ss           32.0         31.81
 =============================  =====================  ===========  ===========
 
 IB_LNTA still arrives well inside the LNTA's diode phase. ``blk_bias`` at
