@@ -258,12 +258,12 @@ at tt on the schematic; the figures below name their run.
 
 The specification aims at 150 CPU-minutes and 30 minutes for the whole
 sign-off run, and the corners stage allows 250 CPU-minutes and 50 minutes
-on eight cores. The core now holds about 800 transistors and costs about
-1.5 CPU-seconds per simulated nanosecond at a 25 ps step when eleven runs
-share the eight cores (``cancel`` at tt, 1150 ns in 1793 s). The table
-gives the CPU time of each bench, from the kernel's accounting, in the
-sign-off run of ``make test`` on a clean clone of commit b0e468c, which took
-83 minutes of wall time; ``make test`` prints the same table in the CI log.
+on eight cores. The core holds about 800 transistors and costs about
+1.4 CPU-seconds per simulated nanosecond at a 25 ps step when eleven runs
+share the eight cores (``cancel`` at tt, 1430 ns in 1976 s). The table gives the CPU
+time of each bench, from the kernel's accounting, in the sign-off run of
+``make test`` on a clean clone of commit e9db861, which took 72 minutes of
+wall time; ``make test`` prints the same table in the CI log.
 
 .. list-table::
    :header-rows: 1
@@ -274,39 +274,39 @@ sign-off run of ``make test`` on a clean clone of commit b0e468c, which took
      - CPU-minutes
    * - ``cancel``
      - 8
-     - 238.5
+     - 265.2
    * - ``system``
      - 3
-     - 139.6
+     - 121.1
    * - ``gain``
      - 3
-     - 46.2
-   * - ``s11``
-     - 3
-     - 46.1
+     - 35.5
    * - ``wakeup``
      - 3
-     - 34.0
+     - 34.6
+   * - ``s11``
+     - 3
+     - 34.4
    * - ``powerdown``
      - 3
-     - 15.3
+     - 11.5
    * - ``iip3``
      - 1
-     - 14.4
+     - 9.9
    * - ``power``
      - 1
-     - 7.8
+     - 6.1
    * - ``noise``, ``stability``, ``startup``
      - 12
-     - 5.7
+     - 4.9
    * - the sign-off command and the scripts
      -
-     - 1.4
+     - 1.2
    * - total
      - 37
-     - 548.9
+     - 524.5
 
-The run costs 2.2 times what the stage allows. Every bench that a locked row
+The run costs 2.1 times what the stage allows. Every bench that a locked row
 needs is run, and the three attempts on the cost are recorded in the failure
 note on the sign-off run time. The TIA's wake-up sequence raised the cost of
 the core by about 40%, and the ``cancel`` bench, run at three corners and in
@@ -315,10 +315,10 @@ where no figure depends on it:
 
 * every deck solves with KLU, and LO2X is a tanh-shaped sine without
   breakpoints;
-* ``cancel``, ``system`` and ``power`` step at 25 ps, which moved a -20 dBm
-  baseband vector by about 1% against 20 ps for 15% fewer Newton
-  iterations, and ``gain``, ``s11``, ``wakeup`` and ``iip3`` at 40 ps;
-* the ``cancel`` bench is one transient in three stages with segments of
+* ``cancel``, ``system``, ``power`` and ``wakeup`` step at 25 ps, which
+  moved a -20 dBm baseband vector by about 1% against 20 ps for 15% fewer
+  Newton iterations, and ``gain``, ``s11`` and ``iip3`` at 40 ps;
+* the ``cancel`` bench is one transient in four stages with segments of
   160, 100 and 60 ns, and averages over 16 LO cycles;
 * ``signoff run`` is given three slots more than cores, so the three
   ``system`` runs start with the eight ``cancel`` runs instead of after
@@ -399,3 +399,67 @@ start with EN high (failure note on the core benches without an operating
 point). Those benches now take it from a 400 ns transient with the supplies
 ramped, and the sign-off notes that their operating points converged only
 that way.
+
+5. Corners stage, second pass
+=============================
+
+The rows that section 4 left open are met in the sign-off run of
+``make test`` on a clean clone of commit e9db861 (README, results table).
+The changes and the runs that show them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Cause
+     - Run
+   * - The search moves each axis by 32, 20, 12, 8, 5, 3, 2, 1, 1 and 1
+       LSB, then by half an LSB with HALF raised
+     - A plain halving search could not leave the half of the range that
+       a misled first sign chose (failure note on the search lost on a
+       wrong first sign)
+     - ``make logic``: 21 checks, 0 failures; the case with the axes
+       turned by 15 degrees ends 4.5 LSB off with the former search.
+       ``system``: 45.5, 39.2 and 41.9 dB at tt, ss and ff
+   * - The ``cancel`` bench corrects its rough pilot at -20 dBm and probes
+       each carrier's own pilot with 100 ns segments
+     - Probes 0.5 to 0.8 V from zero read the compressed TIA, and 60 ns
+       probes read the axes 20 degrees off at ss (failure note on the
+       short cancellation)
+     - ``cancel``: 34.98 dB worst at the corners, 36.2 dB worst in the
+       mismatch samples
+   * - The LNTA holds X through its whole wake and speeds up its
+       replica's sense tap; the ``wakeup`` bench steps at 25 ps
+     - X was trimmed by 20 mV after the wake phase, and at 40 ps the
+       step's error made the outputs wander by 3.6 mV at ff (failure notes
+       on the LNTA's X trim and on the outputs still drifting)
+     - ``wakeup``: 249.2, 240.1 and 252.7 ns at tt, ss and ff
+   * - The LNTA's bias replica is six fingers and its mirror 380 um
+     - The bias block fed the replica 1.17 mA, far more than its 2%
+       matching needed (failure note on the power margin)
+     - ``power``: 41.86 mW at tt, 3.14 mW under the limit
+   * - Two attempts replaced the RF-DAC's cancel capacitors by dummy
+       switches, and the capacitors were kept
+     - Neither attempt held the sign step within 0.5 LSB at every corner
+       (failure note on the RF-DAC's sign step)
+     - ``blk_rfdac``: 0.60 / 1.57, 0.66 / 1.07 and 1.37 / 1.34 LSB at ss,
+       tt and ff with the capacitors
+
+The system bench was read over the whole search at every corner. At ss
+the outputs at code zero are +0.12 and -0.85 V, the I code runs 32, 12, 0
+and -8 and the Q code -32, -52, -63 and -55 in the first four steps, and
+the last strobe reads 1 and -5 mV at (-7, -54), which the half step turns
+into (-6.5, -54.5). At ff the Q code's pull on I sends the I code from 32
+down to 12 at the second step, and the later steps bring it back to 27.5.
+The ``wakeup`` waveforms of the sign-off run were read at tt, ss and ff,
+each smoothed over one LO period. The four outputs move by 3.5 to 5.7 mV
+between 250 and 350 ns after EN, within their 10 mV band, and by at most
+1.4 mV after 350 ns, and X stays within 1 mV of its final level from
+250 ns.
+
+What stays open is in ``signoff/pending``: the RF-DAC's sign step, its axes
+in the core (77.6 degrees apart at ss), the carrier span of 56.8 LSB at ss
+for the 240 degree carrier, the RF-DAC's capacitance at X against the
+plan's 0.4 pF, the per-block power split (its bench did not finish within
+45 minutes), the crossed corners and the run's CPU time.

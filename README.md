@@ -36,40 +36,41 @@ The antenna port, the bench match and the clock source belong to the testbench.
 
 The table gives every row of the locked specification limits
 (`signoff/kowtap.limits.toml`) as the sign-off run of `make test` on a clean
-clone of commit b0e468c measured them on the schematic. Each figure is the
+clone of commit e9db861 measured them on the schematic. Each figure is the
 worst over the row's runs at that corner. Rows marked open stand in
 `signoff/pending` with their reasons, and a stretch row is printed and gates
 nothing.
 
 The whole receiver runs its search from power-down at every corner: DONE
 rises 1579 ns after EN, the first strobe agrees in sign with the carrier
-that the bench extracts after DONE, and the closed loop reaches 38.7 dB at
-tt and 44.5 dB at ff, but only 22.7 dB at ss. At ss the RF-DAC's axes are skewed and
-its range is short in the core, and at 240 degrees the carrier's I component
-lies across the DAC's sign step (see `signoff/pending`). The search at tt is
-plotted in `doc/search_tt.png`, which `doc/plots/search_plot.py` generated
-from the `system` run at tt of the same sign-off run.
+that the bench extracts after DONE, and the closed loop reaches 45.5, 39.2
+and 41.9 dB at tt, ss and ff. The search moves each axis by 32, 20, 12, 8,
+5, 3, 2, 1, 1 and 1 LSB against its comparator and ends with half an LSB,
+so a decision that the other axis misled early is repaired later. The
+search at tt is plotted in `doc/search_tt.png`, which
+`doc/plots/search_plot.py` generated from the `system` run at tt of the same
+sign-off run.
 
 | Row | Figure | Limit | tt | ss | ff | Verdict |
 |---|---|---|---|---|---|---|
-| main_typ | closed-loop cancellation at 30 deg (dB) | >= 25, tt | 38.7 | | | met |
-| main | closed-loop cancellation at 30 deg (dB) | >= 25 | 38.7 | 22.7 | 44.5 | open |
+| main_typ | closed-loop cancellation at 30 deg (dB) | >= 25, tt | 45.5 | | | met |
+| main | closed-loop cancellation at 30 deg (dB) | >= 25 | 45.5 | 39.2 | 41.9 | met |
 | main_time | DONE after EN (ns) | <= 2000 | 1579.2 | 1579.2 | 1579.2 | met |
-| cancel_p30 | cancellation at the model's code, 30 deg (dB) | >= 25 | 33.0 | 23.7 | 42.6 | open |
-| cancel_p240 | cancellation at the model's code, 240 deg (dB) | >= 25 | 22.6 | 28.5 | 42.3 | open |
+| cancel_p30 | cancellation at the model's code, 30 deg (dB) | >= 25 | 44.9 | 37.2 | 37.3 | met |
+| cancel_p240 | cancellation at the model's code, 240 deg (dB) | >= 25 | 38.0 | 35.0 | 38.7 | met |
 | search_time | model's search finished (ns) | <= 2000 | 1593.7 | 1593.7 | 1593.7 | met |
-| cancel_mismatch_p30 | as cancel_p30, 5 mismatch samples at tt (dB) | >= 25 | 31.5 worst | | | met |
-| cancel_mismatch_p240 | as cancel_p240, 5 mismatch samples at tt (dB) | >= 25 | 21.3 worst | | | open |
-| cancel_stretch_p30 | as cancel_p30 (dB) | >= 35, tt | 33.0 | | | missed (stretch) |
-| cancel_stretch_p240 | as cancel_p240 (dB) | >= 35, tt | 22.6 | | | missed (stretch) |
-| gain | conversion gain, antenna EMF to I output (dB) | >= 24 | 33.03 | 32.00 | 32.07 | met |
-| nf | DSB NF at 1 MHz, .noise estimate (dB) | <= 9 | 6.16 | 6.55 | 6.07 | met |
-| s11 | worst over 860 to 960 MHz (dB) | <= -8 | -18.9 | -15.1 | -21.7 | met |
-| wakeup | EN to settled bias and outputs (ns) | <= 500 | no figure | 240.0 | no figure | open |
-| power | active power at 915 MHz (mW) | <= 45, tt | 42.29 | | | met |
+| cancel_mismatch_p30 | as cancel_p30, 5 mismatch samples at tt (dB) | >= 25 | 39.0 worst | | | met |
+| cancel_mismatch_p240 | as cancel_p240, 5 mismatch samples at tt (dB) | >= 25 | 36.2 worst | | | met |
+| cancel_stretch_p30 | as cancel_p30 (dB) | >= 35, tt | 44.9 | | | met (stretch) |
+| cancel_stretch_p240 | as cancel_p240 (dB) | >= 35, tt | 38.0 | | | met (stretch) |
+| gain | conversion gain, antenna EMF to I output (dB) | >= 24 | 33.83 | 31.81 | 32.49 | met |
+| nf | DSB NF at 1 MHz, .noise estimate (dB) | <= 9 | 6.13 | 6.51 | 6.06 | met |
+| s11 | worst over 860 to 960 MHz (dB) | <= -8 | -18.3 | -15.2 | -21.4 | met |
+| wakeup | EN to settled bias and outputs (ns) | <= 500 | 249.2 | 240.1 | 252.7 | met |
+| power | active power at 915 MHz (mW) | <= 45, tt | 41.86 | | | met |
 | pd_current | supply current with EN low (uA) | <= 2 | 0.005 | 0.040 | 0.253 | met |
-| iip3 | in-band IIP3, BSIM4 caveat (dBm) | >= -10, tt | -30.2 | | | missed (stretch) |
-| lnta_pm | LNTA loop phase margin at -40 / 85 C (deg) | >= 45 | 66.9 / 62.4 | 57.8 / 52.5 | 78.5 / 73.9 | met |
+| iip3 | in-band IIP3, BSIM4 caveat (dBm) | >= -10, tt | -32.2 | | | missed (stretch) |
+| lnta_pm | LNTA loop phase margin at -40 / 85 C (deg) | >= 45 | 66.9 / 62.3 | 57.7 / 52.5 | 78.5 / 73.8 | met |
 | tia_pm | TIA differential loop phase margin at -40 / 85 C (deg) | >= 45 | 100.1 / 94.3 | 103.8 / 99.8 | 93.7 / 86.5 | met |
 | cmfb_pm | TIA common-mode loop phase margin at -40 / 85 C (deg) | >= 45 | 84.6 / 76.1 | 87.6 / 80.1 | 79.4 / 71.6 | met |
 | bias_startup | end of supply ramp to bias within 2% (ns) | <= 500 | 0 | 0 | 0 | met |
@@ -81,17 +82,20 @@ The corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C, high resistors and
 capacitors) and ff (1.89 V, 85 C, low resistors and capacitors). The noise
 figure is an estimate from two .noise runs, because ngspice has no periodic
 noise analysis. The IIP3 figure carries the caveat that BSIM4 gives a false
-IM3 slope near zero drain-source voltage in the mixer switches. At tt and
-ff the `wakeup` bench prints no time because the outputs still drift by
-1.0 to 3.5 mV over its last 100 ns, although every bias line is within 2%
-by 253 ns. The block benches at the crossed corners of the specification's
-ranges are in `doc/crossed_corners.rst`.
+IM3 slope near zero drain-source voltage in the mixer switches. The block
+benches at the crossed corners of the specification's ranges are in
+`doc/crossed_corners.rst`, and the active power by block in `doc/power.rst`.
 
-The sign-off run costs 548.9 CPU-minutes and took 83 minutes on eight cores,
+Targets of the design that no locked row holds are still open and stand in
+`signoff/pending`: the RF-DAC's step across code zero, its axes in the core
+(77.6 degrees apart at ss), the carrier's span at ss for the 240 degree
+carrier (56.8 LSB against 38 to 56), the RF-DAC's capacitance at X, the
+per-block power split and the crossed corners.
+
+The sign-off run costs 524.5 CPU-minutes and took 72 minutes on eight cores,
 against the 250 CPU-minutes and 50 minutes that this stage allows and the
 specification's aim of 150 and 30 (Kowtap design review of the plan,
-section 3). `make test` prints the CPU table of each
-bench.
+section 3). `make test` prints the CPU table of each bench.
 
 ## 3. Tools
 
