@@ -39,7 +39,8 @@ Bias, common-mode reference, comparators  1.0          not split
 Total                                     36.8         41.86
 ========================================  ===========  =============
 
-The total is from the ``power`` bench at tt on the same schematic, against
+The total is from the ``power`` bench at tt in the sign-off run of
+``make test`` on a clean clone of commit e9db861, against
 the 45 mW limit and the 42.0 mW that leaves 3 mW for the corners.
 
 3. Blocks over budget

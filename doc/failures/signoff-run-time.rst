@@ -59,3 +59,9 @@ finished in 83 minutes and cost 548.9 CPU-minutes: 238.5 for the eight
 ``cancel`` runs (1793 s for the one at tt), 139.6 for the three ``system``
 runs and 170.8 for the rest. CI's two hours now hold, but the run is still
 2.2 times the stage's 250 CPU-minutes and 1.7 times its 50 minutes.
+
+The sign-off run of ``make test`` on a clean clone of commit e9db861 cost
+524.5 CPU-minutes in 72 minutes. Its ``cancel`` bench runs four stages of
+1430 ns instead of three of 1150 ns, because its probes must sit where
+each carrier is cancelled, and its ``wakeup`` bench steps at 25 ps instead
+of 40 ps; both were needed for a correct figure.
