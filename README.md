@@ -135,4 +135,4 @@ The folders follow the design flow.
 | `model/` | the search model of the cancel bench |
 | `signoff/` | the configuration, the copy of the locked limits and `pending` |
 | `tests/` | the logic's worked cases and the tests of the measurement code |
-| `doc/` | the design review table, the operating points, the crossed corners, the plot of the search and the design failure notes |
+| `doc/` | the design review table, the operating points, the crossed corners, the active power by block, the plot of the search and the design failure notes |
