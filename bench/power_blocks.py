@@ -3,9 +3,14 @@
 # power_blocks.py    Supply power of each block of the core
 # ============================================================================
 
-"""Command bench: the power bench's run with every block of kowtap_rx fed from
-its own zero-volt supply meter, so the mean supply power of each block is
-read over the same window. Prints block_<instance>_mw and their sum."""
+"""Command bench: the power bench's run with every block of kowtap_rx fed
+through its own 10 mohm supply meter, so the mean supply power of each block
+is read over the same window. Prints block_<instance>_mw and their sum.
+
+With zero-volt sources as meters, ngspice's supply-ramped operating point
+(optran) did not finish in 16 CPU-minutes, and the run passed the bench's
+45-minute time-out. With resistors the whole run takes about 5 CPU-minutes.
+The 10 mohm drop is under 0.2 mV."""
 
 import os
 import re
@@ -16,6 +21,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TIMEOUT_S = 3600
+METER_OHM = 0.01
 
 
 def metered_top(text):
@@ -50,10 +56,12 @@ def deck(blocks, top):
     power = power.replace("+ half strobe ioutp ioutn qoutp qoutn cmp_i cmp_q kowtap_rx",
                           "+ half strobe ioutp ioutn qoutp qoutn cmp_i cmp_q\n+ "
                           + " ".join(f"vdd_{block}" for block in blocks) + " kowtap_rx_metered")
-    meters = "\n".join(f"Vmeter_{block} vdd vdd_{block} 0" for block in blocks)
+    meters = "\n".join(f"Rmeter_{block} vdd vdd_{block} {METER_OHM}" for block in blocks)
     power = power.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 {vdd}\n" + meters)
-    saves = " ".join(f"i(vmeter_{block})" for block in blocks)
-    reads = "\n".join(f"meas tran i_{block} avg i(vmeter_{block}) from=$&from to=$&to\n"
+    # the supply node is not saved, so vdd stays the deck's scalar
+    saves = " ".join(f"v(vdd_{block})" for block in blocks)
+    reads = "\n".join(f"let drop_{block} = (vdd - v(vdd_{block})) / {METER_OHM}\n"
+                      f"meas tran i_{block} avg drop_{block} from=$&from to=$&to\n"
                       f"let block_{block}_mw = i_{block} * vdd * 1e3\nprint block_{block}_mw" for block in blocks)
     power = power.replace("save i(vdd) v(ioutp) v(ioutn)", f"save i(vdd) {saves}")
     power = power.replace("print active_mw", "print active_mw\n" + reads)
