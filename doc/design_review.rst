@@ -461,5 +461,7 @@ between 250 and 350 ns after EN, within their 10 mV band, and by at most
 What stays open is in ``signoff/pending``: the RF-DAC's sign step, its axes
 in the core (77.6 degrees apart at ss), the carrier span of 56.8 LSB at ss
 for the 240 degree carrier, the RF-DAC's capacitance at X against the
-plan's 0.4 pF, the per-block power split (its bench did not finish within
-45 minutes), the crossed corners and the run's CPU time.
+plan's 0.4 pF, the crossed corners and the run's CPU time. The per-block
+power split at tt, which the first pass could not read, is in the power
+document: its bench now meters each block through 10 mohm, since zero-volt
+meters kept ngspice's supply-ramped operating point from finishing.

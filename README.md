@@ -89,8 +89,8 @@ benches at the crossed corners of the specification's ranges are in
 Targets of the design that no locked row holds are still open and stand in
 `signoff/pending`: the RF-DAC's step across code zero, its axes in the core
 (77.6 degrees apart at ss), the carrier's span at ss for the 240 degree
-carrier (56.8 LSB against 38 to 56), the RF-DAC's capacitance at X, the
-per-block power split and the crossed corners.
+carrier (56.8 LSB against 38 to 56), the RF-DAC's capacitance at X and the
+crossed corners.
 
 The sign-off run costs 524.5 CPU-minutes and took 72 minutes on eight cores,
 against the 250 CPU-minutes and 50 minutes that this stage allows and the
