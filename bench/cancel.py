@@ -135,11 +135,9 @@ def pilot_step(folder, vdd):
     strong = stage_results(folder, 1, vdd)
     levels = {}
     for phase in PHASES:
-        rough_i, rough_q = state[f"rough{phase}"]
-        move_i, move_q = measure.cancelling_levels(strong[f"rough{phase}"] - state["offset"],
-                                                   state["axis_i"], state["axis_q"], whole=False)
-        pilot_i = max(-measure.FULL_SCALE, min(measure.FULL_SCALE, round(rough_i + move_i)))
-        pilot_q = max(-measure.FULL_SCALE, min(measure.FULL_SCALE, round(rough_q + move_q)))
+        leakage = measure.leakage_vector(strong[f"rough{phase}"] - state["offset"], *state[f"rough{phase}"],
+                                         state["axis_i"], state["axis_q"])
+        pilot_i, pilot_q = measure.cancelling_levels(leakage, state["axis_i"], state["axis_q"])
         step_i = -PROBE_LSB if pilot_i > 0 else PROBE_LSB
         step_q = -PROBE_LSB if pilot_q > 0 else PROBE_LSB
         levels[f"pilot{phase}"] = (pilot_i, pilot_q)

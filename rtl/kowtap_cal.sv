@@ -29,7 +29,7 @@ module kowtap_cal #(
     // ------------------------------------------------------------------------
 
     // Eleven decisions, each on a step of three cycles. The first ten move
-    // each axis by STEP_LSB against its comparator's sign; the eleventh moves
+    // each axis by step_lsb() against its comparator's sign; the eleventh moves
     // it by half an LSB and raises HALF.
     localparam int DECISIONS   = 11;
     localparam int STEP_CYCLES = 3;
