@@ -157,15 +157,18 @@ stands in ``signoff/pending``.
      - serious
      - Each group steers between X and a dump node through its own pair,
        with both switches on during the change-over, so no shared summing
-       node smears the current into the next window. See section 4.
+       node smears the current into the next window. See section 4. In
+       the core the axes stay up to 12.4 degrees short of quadrature at
+       ss, which the search's redundant steps now tolerate (section 5);
+       the skew itself stays open.
      - ``axis_skew_deg`` of ``cancel`` and ``blk_rfdac`` at every corner.
    * - 18
      - Minimum-size references put the LNTA current at the mercy of
        mismatch (28% sigma).
      - serious
      - Long beta-multiplier devices in strong inversion, a replica of
-       eight whole fingers of the LNTA's NMOS device, and larger DAC
-       reference devices.
+       whole fingers of the LNTA's NMOS device (eight, then six for power,
+       at 1.85% sigma), and larger DAC reference devices.
      - ``blk_bias`` over fixed-seed samples, and the ``cancel`` mismatch
        rows with the span of each sample.
    * - 19
@@ -186,14 +189,15 @@ stands in ``signoff/pending``.
    * - 21
      - Active power of 44.1 mW leaves no margin.
      - moderate
-     - A per-block power table at tt (section 4).
+     - The LNTA's replica cut to six fingers, 41.86 mW at tt, and a
+       per-block power table at tt in the power document (section 5).
      - ``power`` row and the ``power_blocks`` bench.
    * - 22
      - The sign-off run costs four times its CPU budget.
      - serious
      - CPU time from the kernel, one transient for the cancel bench,
        shorter segments, 25 ps and 40 ps steps, and three run slots more
-       than cores. Still 2.2 times the stage's budget, and open. See
+       than cores. Still 2.1 times the stage's budget, and open. See
        section 3.
      - The CPU table in the CI log.
    * - 23
@@ -249,9 +253,11 @@ at tt on the schematic; the figures below name their run.
        finding 13 (findings 4, 7, 11, 12 and 13)
      - ``make logic`` (``tests/logic/kowtap_cal_tb.sv`` in Icarus and in
        Verilator)
-     - 19 checks, 0 failures in both simulators. The random sweep of
-       targets is printed, not gated: worst error 0.669 LSB, 11 axes over
-       0.6 LSB.
+     - 21 checks, 0 failures in both simulators with the redundant
+       search of section 5, including a case with the axes turned by 15
+       degrees. The random sweep of targets is printed, not gated: worst
+       error 0.686 LSB, 11 axes over 0.6 LSB (0.669 LSB with the first
+       cut's search).
 
 3. Sign-off CPU time
 ====================
