@@ -11,10 +11,10 @@ Kowtap design review of the plan
 
 The plan was reviewed before any circuit existed, by reviewers who had the
 specification and the plan only. Each finding below was shown with a worked
-case. A second reading of the plan later added findings 12 to 14, and a
-review of the first cut findings 15 to 24. The table
-gives each failing case, its severity, the fix taken into the design and the
-test or run that covers it. A run named "later stage" is not built yet and
+case. A second reading of the plan later added findings 12 to 14, a review
+of the first cut findings 15 to 24, and a reading of the results finding 25.
+The table gives each failing case, its severity, the fix taken into the
+design and the test or run that covers it. A run named "later stage" is not built yet and
 stands in ``signoff/pending``.
 
 .. list-table::
@@ -217,6 +217,13 @@ stands in ``signoff/pending``.
        strobe disagrees in sign with the carrier it extracts after DONE.
      - ``system`` at every corner (``first_agrees``), and ``wakeup`` at
        ss against 350 ns.
+   * - 25
+     - The results called the main row met, though it fails at ss, 1.71 V,
+       85 C along the I axis, and read gain from a divider state that no
+       enable leaves.
+     - serious
+     - Both stated in the results, and the gain figures withdrawn.
+     - ``signoff/pending``
 
 2. Runs of this stage
 =====================

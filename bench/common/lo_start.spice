@@ -1,14 +1,13 @@
 * ============================================================================
-* lo_start.spice    Divider of the core held in its reset state at t = 0
+* lo_start.spice    Reset state of the core's divider
 * ============================================================================
 
-* The benches start from the operating point with EN_CORE high. A divider's
-* operating point is not trusted, so its nodes start in the state that the
-* reset leaves (q1 and q2 low, clk low), and LO2X starts toggling at t = 0.
-* LO2X sits at mid-rail in the operating point, which leaves the clock buffer
-* with no defined state. With the RF-DAC's steering pairs on the decoders,
-* ngspice then found no operating point and its transient fallback ran for
-* over 20 minutes, so the clock nodes start low as well.
+* These initial conditions are the state that the divider's reset leaves
+* (q1, q2 and clk low). In the gain bench they do not act, because its
+* operating point comes from optran, so its divider starts where the
+* supply-ramped transient leaves it (q2 near mid-rail), which no enable
+* leaves. Every bench that includes this file takes its operating point the
+* same way (signoff/pending, gain_divider_start).
 .ic v(xcore.xlo.clk_gated)={vdd} v(xcore.xlo.clk_buf)=0
 + v(xcore.xlo.split_a)={vdd} v(xcore.xlo.split_b)=0
 + v(xcore.xlo.clk)=0 v(xcore.xlo.clk_b)={vdd}

@@ -13,9 +13,10 @@ successive-approximation search on two StrongARM comparators, within 2 us of
 every wake-up.
 
 This stage of the IP is the whole core on transistors with its search logic,
-running its calibration from power-down at every corner (section 2). Every figure
-below comes from the schematic (hand-written SPICE with estimated wire loads,
-no layout), simulated in ngspice 45 with the SKY130 models.
+running its calibration from power-down at the tt, ss and ff corners
+(section 2). Every figure below comes from the schematic (hand-written SPICE
+with estimated wire loads, no layout), simulated in ngspice 45 with the
+SKY130 models.
 
 ## 1. Block diagram
 
@@ -39,9 +40,12 @@ The table gives every row of the locked specification limits
 clone of commit e9db861 measured them on the schematic. Each figure is the
 worst over the row's runs at that corner. Rows marked open stand in
 `signoff/pending` with their reasons, and a stretch row is printed and gates
-nothing.
+nothing. The gain figures are withdrawn, because the `gain` bench starts
+its divider from the state that its supply-ramped operating point leaves,
+which no enable leaves. The sign-off run passed the row from that state,
+and the fault stands in `signoff/pending`.
 
-The whole receiver runs its search from power-down at every corner: DONE
+The whole receiver runs its search from power-down at tt, ss and ff: DONE
 rises 1579 ns after EN, the first strobe agrees in sign with the carrier
 that the bench extracts after DONE, and the closed loop reaches 45.5, 39.2
 and 41.9 dB at tt, ss and ff. The search moves each axis by 32, 20, 12, 8,
@@ -54,7 +58,7 @@ sign-off run.
 | Row | Figure | Limit | tt | ss | ff | Verdict |
 |---|---|---|---|---|---|---|
 | main_typ | closed-loop cancellation at 30 deg (dB) | >= 25, tt | 45.5 | | | met |
-| main | closed-loop cancellation at 30 deg (dB) | >= 25 | 45.5 | 39.2 | 41.9 | met |
+| main | closed-loop cancellation at 30 deg (dB) | >= 25 | 45.5 | 39.2 | 41.9 | met at tt, ss and ff, fails at ss, 1.71 V, 85 C |
 | main_time | DONE after EN (ns) | <= 2000 | 1579.2 | 1579.2 | 1579.2 | met |
 | cancel_p30 | cancellation at the model's code, 30 deg (dB) | >= 25 | 44.9 | 37.2 | 37.3 | met |
 | cancel_p240 | cancellation at the model's code, 240 deg (dB) | >= 25 | 38.0 | 35.0 | 38.7 | met |
@@ -63,7 +67,7 @@ sign-off run.
 | cancel_mismatch_p240 | as cancel_p240, 5 mismatch samples at tt (dB) | >= 25 | 36.2 worst | | | met |
 | cancel_stretch_p30 | as cancel_p30 (dB) | >= 35, tt | 44.9 | | | met (stretch) |
 | cancel_stretch_p240 | as cancel_p240 (dB) | >= 35, tt | 38.0 | | | met (stretch) |
-| gain | conversion gain, antenna EMF to I output (dB) | >= 24 | 33.83 | 31.81 | 32.49 | met |
+| gain | conversion gain, antenna EMF to I output (dB) | >= 24 | withdrawn | withdrawn | withdrawn | met in the sign-off run, figures withdrawn |
 | nf | DSB NF at 1 MHz, .noise estimate (dB) | <= 9 | 6.13 | 6.51 | 6.06 | met |
 | s11 | worst over 860 to 960 MHz (dB) | <= -8 | -18.3 | -15.2 | -21.4 | met |
 | wakeup | EN to settled bias and outputs (ns) | <= 500 | 249.2 | 240.1 | 252.7 | met |
@@ -86,11 +90,19 @@ IM3 slope near zero drain-source voltage in the mixer switches. The block
 benches at the crossed corners of the specification's ranges are in
 `doc/crossed_corners.rst`, and the active power by block in `doc/power.rst`.
 
+The specification's binding rows must hold over the whole supply range of
+1.71 to 1.89 V and temperature range of -40 to 85 C, not only at the three
+corners of the table. At ss, 1.71 V and 85 C the main cancellation fails
+25 dB for a carrier along the RF-DAC's I axis, because the -20 dBm carrier
+there spans 65.5 LSB, beyond the RF-DAC's full scale of 63.5 LSB (Kowtap
+block benches, crossed corners, section 3). This stands in `signoff/pending`
+under `crossed_corners`, with the block figures that fall outside their
+targets at the other crossings.
+
 Targets of the design that no locked row holds are still open and stand in
 `signoff/pending`: the RF-DAC's step across code zero, its axes in the core
 (77.6 degrees apart at ss), the carrier's span at ss for the 240 degree
-carrier (56.8 LSB against 38 to 56), the RF-DAC's capacitance at X and the
-crossed corners.
+carrier (56.8 LSB against 38 to 56) and the RF-DAC's capacitance at X.
 
 The sign-off run costs 524.5 CPU-minutes and took 72 minutes on eight cores,
 against the 250 CPU-minutes and 50 minutes that this stage allows and the
