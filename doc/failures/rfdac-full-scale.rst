@@ -39,3 +39,16 @@ more.
 After the fix ``blk_rfdac`` (schematic) prints span_lsb of 51.8 at ss, 47.0
 at tt and 41.0 at ff, with the step at code 60 within 7.8% of the step near
 code 0 on both axes and both polarities at every corner.
+
+5. Slow, hot crossing
+---------------------
+
+The same spread runs past the range at ss, 1.71 V and 85 C, which the
+specification's ranges allow but the locked corners do not hold. There
+``blk_rfdac`` (schematic, crossed-corner runs) prints a span of 65.5 LSB
+against the reach of 63.5, so the core fails 25 dB of cancellation for a
+carrier along an RF-DAC axis. Narrowing the diode again would push ff,
+1.89 V and -40 C, where the span is 38.2 LSB, below its target of 38, so no
+fix is in the design yet. A reference that tracks the LNTA's
+transconductance is the one in view. The failure stands in
+``signoff/pending`` under ``crossed_corners``.
